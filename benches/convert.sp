@@ -1,0 +1,19 @@
+semper-cycle sixteen levels in fast mode
+
+.param fast=1
+.include ../spice/semper_cycle.spice
+.include converter_fixture.spice
+
+* SUPPLY
+vdd_src vdd_s 0 {vdd}
+rdd vdd_s vdd 1
+
+.control
+tran 1n 34.2u
+let k = 1
+while k <= 16
+  meas tran code$&k find v(code) when v(valid)=0.8 fall=$&k
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,123 @@
+"""Largest code shift of the sixteen-level test under supply ripple: a clean and a rippled run, one process each."""
+
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import convert_error  # noqa: E402
+
+TCLK = 31.25e-9
+TSTART = 10e-9
+TCONV = 64 * TCLK
+CONVERSIONS = 17
+EDGE = 5e-9
+SWING = 0.030
+
+
+def conversion_start(index):
+    return TSTART + TCLK + index * TCONV
+
+
+def sampling_instant(index):
+    """Tick 6 of period 1, where the first residue is stored."""
+    return conversion_start(index) + 8 * TCLK + 6 * TCLK
+
+
+def edge_offsets(frequency):
+    """How far an edge lies ahead of the first residue's sampling instant, level by level.
+
+    A 1 MHz ripple phase-stepped by 1/16 of its period would put every edge on an even tick, so the
+    offset instead walks from 0 to 60 ns in 4 ns steps; at 10 MHz it walks over half a period.
+    """
+    step = min(4e-9, 0.5 / frequency / 16)
+    return [level * step for level in range(16)]
+
+
+def waveform(vdd, frequency):
+    """PWL points of the rippled supply. Edges alternate rising and falling from level to level."""
+    period = 1 / frequency
+    high, low = vdd + SWING / 2, vdd - SWING / 2
+    offsets = edge_offsets(frequency)
+    points, level = [], None
+    for index in range(CONVERSIONS):
+        number = max(index - 1, 0)
+        rising = number % 2 == 0
+        anchor = sampling_instant(index) - offsets[number]
+        start, end = conversion_start(index), conversion_start(index + 1)
+
+        def value(time):
+            phase = ((time - anchor) % period) / period
+            return high if (phase < 0.5) == rising else low
+
+        first = value(start + 2 * EDGE)
+        if level is None:
+            points.append((0.0, first))
+        elif first != level:
+            points += [(start, level), (start + EDGE, first)]
+        level = first
+        edge = anchor - period * int((anchor - start) / period + 2)
+        while edge < end:
+            for middle in (edge, edge + period / 2):
+                if start + 3 * EDGE < middle - EDGE / 2 and middle + EDGE / 2 < end - EDGE:
+                    after = value(middle + EDGE)
+                    points += [(middle - EDGE / 2, level), (middle + EDGE / 2, after)]
+                    level = after
+            edge += period
+    return points
+
+
+def shift_lsb(clean, rippled):
+    """Largest |code difference| between the two runs, level by level."""
+    if len(clean) != len(rippled) or not clean:
+        raise ValueError(f"{len(clean)} clean codes against {len(rippled)} rippled ones")
+    return max(abs(a - b) for a, b in zip(clean, rippled))
+
+
+def deck(root, header, netlist, supply):
+    # ngspice lowers the case of sim_args, so the controller is linked into the run folder
+    converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
+    fixture = open(os.path.join(root, "benches", "converter_fixture.spice")).read()
+    control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
+    return "\n".join(["semper-cycle sixteen levels, supply " + supply.split()[0], f'.include "{header}"', f'.include "{netlist}"',
+                      ".param fast=1", converter, fixture, supply, "rdd vdd_s vdd 1", control, ".end", ""])
+
+
+def simulate(folder, name, text):
+    path = os.path.join(folder, name + ".cir")
+    with open(path, "w") as handle:
+        handle.write(text)
+    log = os.path.join(folder, name + ".log")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
+    text = open(log, errors="replace").read()
+    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
+        raise RuntimeError(f"ngspice failed in {log}")
+    return convert_error.read_codes(text)
+
+
+def main(argv):
+    frequency = float(argv[1])
+    root, folder = os.getcwd(), os.environ["SIGNOFF_DIR"]
+    header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
+    link = os.path.join(folder, "controller.vvp")
+    if os.path.lexists(link):
+        os.remove(link)
+    os.symlink(os.path.join(root, "build", "rtl", "controller.vvp"), link)
+    points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in waveform(vdd, frequency))
+    clean = simulate(folder, "clean", deck(root, header, netlist, "vdd_src vdd_s 0 {vdd}"))
+    rippled = simulate(folder, "rippled", deck(root, header, netlist, f"vdd_src vdd_s 0 pwl({points})"))
+    print("clean_codes = " + " ".join(map(str, clean)))
+    print("rippled_codes = " + " ".join(map(str, rippled)))
+    print(f"shift_lsb = {shift_lsb(clean, rippled)}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (OSError, ValueError, KeyError, IndexError, RuntimeError) as error:
+        print(f"ripple: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,33 @@
+tgate on-resistance over the signal range
+
+* SUPPLY AND ENABLE
+vsupply vdd_source 0 {vdd}
+rsupply vdd_source vdd 1
+venable en_source 0 {vdd}
+renable en_source en 50
+
+* SWITCH UNDER TEST
+* b sits 10 mV above a, so the current read from vprobe gives the on-resistance at the mean level.
+vsignal a 0 0.7
+vprobe b a 0.01
+xswitch a b en vdd 0 tgate
+
+.control
+dc vsignal 0.3 1.1 0.01
+let ron = 0.01 / (-i(vprobe))
+
+* 0.35 V is point 5 and 1.05 V point 75 of the sweep
+let inside = ron[5,75]
+let worst = vecmax(inside) / 1000
+echo "worst_kohm = $&worst"
+
+let at_350mv = ron[5] / 1000
+let at_700mv = ron[40] / 1000
+let at_850mv = ron[55] / 1000
+let at_1050mv = ron[75] / 1000
+echo "at_350mv_kohm = $&at_350mv"
+echo "at_700mv_kohm = $&at_700mv"
+echo "at_850mv_kohm = $&at_850mv"
+echo "at_1050mv_kohm = $&at_1050mv"
+.endc
+.end

@@ -1,0 +1,97 @@
+Design review findings
+======================
+
+The plan was read by reviewers who had no part in it, each working concrete cases through it by hand.
+We keep their findings here with the fix and the test or run that covers each. A test that comes with a
+later part says which part brings it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With eight ternary digits the last step had no redundancy: high comparator 75 mV high,
+       vin = vmid + 2.5 mV gives code 0 where 1 is right (model |DNL| 0.64 LSB).
+     - serious
+     - Seven ternary digits, then one binary decision at vmid taken by the low comparator with its
+       threshold switched to vmid in period 7; code = M - 1 + b.
+     - ``make technique`` (vqp and vqn displaced by +-50 mV at tt); the model's directed case and
+       model_dnl come with the model.
+   * - Transistor codes carry the residue offset (2 Vos and charge injection, up to 5.5 LSB) that a
+       model without offset lacks, so model and transistors disagree on raw codes.
+     - serious
+     - The model's agreement run takes the residue offset from the doubler fit and the nominal
+       thresholds; the 3-sigma values serve DNL and INL only.
+     - The doubler bench prints doubler.offset_mv. model_agreement and the 5.47 mV unit test come with
+       the model.
+   * - A two-pole loop at the locked 60 degrees leaves 0.16 % at tick 6, and slewing from 1.98 V at
+       30 V/us takes 52 ns against 40 ns.
+     - serious
+     - Loop crossover of at least 12 MHz with at least 70 degrees in the amplify state, slew at least
+       40 V/us at ff_hot.
+     - core_settle (step error at tick 6 against 8 ticks later), the ota and doubler benches.
+   * - pfet_01v8 at ss and -40 C carries 10 nA with 0.92 V across it, so a standard pMOS pair is off;
+       the ripple takes vdd to 1.605 V.
+     - serious
+     - pfet_01v8_lvt pair with its well on the common source; feedback factor 0.40 and a 72 dB gain
+       target in every budget.
+     - ota_headroom at ss_cold with vdd = 1.605 V prints the least vds - vdsat.
+   * - Standard transmission gates measure 212 to 265 kOhm between 0.85 and 0.9 V at ss_cold.
+     - serious
+     - Low-Vt devices in the tgate cell, widened to under 1 kOhm over 0.35 to 1.05 V.
+     - tgate_ron at ss_cold with vdd = 1.605 V and at tt; convert at ss_cold.
+   * - One deck with clean, 1 MHz and 10 MHz runs takes about 25 minutes, and a second Icarus
+       controller in one ngspice process stops the run.
+     - serious
+     - ripple and ripple_10mhz are separate benches, each a clean and a rippled process.
+     - The CPU time of one convert run at ss_cold and ff_hot and the CI wall time are in the README.
+   * - The drawn core had no configuration that runs DRC, LVS and extraction, so a layout fault or
+       0.2 % of coupling onto the summing node passes every row.
+     - serious
+     - A configuration of kind analog for the core alone, holding doubler_gain on the extracted netlist
+       in both modes at every corner, with the layout fault planted there.
+     - Comes with the layout; listed in signoff/pending until then.
+   * - The comparator bench measured one comparator alone, so the kick of the first to decide was left
+       out.
+     - minor
+     - Both comparators on the mux node, from the vin path and the vout path, the worse printed.
+     - comparator rows.
+   * - Pair B fed over vmid +- Vref/2 clips at its output.
+     - minor
+     - Pair B takes pair A's outputs for inputs within Vref/4 of vmid and is fitted against its own
+       input.
+     - doubler bench; tests/test_doubler_fit.py (2.004 and 1.996 both give 0.20 %, in both orders).
+   * - The sampling network's time constant was not budgeted (6 to 8 ns with 2 kOhm switches).
+     - minor
+     - Under 3 ns.
+     - core_settle prints the voltage stored on the sampling pair against vout at tick 6.
+   * - The finite-gain share used mid-scale gain, while residues span 0.34 to 1.06 V.
+     - minor
+     - Output stage swings 0.30 to 1.10 V with at least 66 dB of incremental gain over 0.35 to
+       1.05 V.
+     - ota_swing prints the least incremental gain.
+   * - A standard-Vt StrongARM is below threshold at 0.6125 V or 0.7875 V at ss_cold, and an
+       unresolved latch keeps the last digit.
+     - minor
+     - Low-Vt input pair.
+     - comparator_resolve at ss_cold with vdd = 1.605 V prints the resolve time for 1 mV at vqn, vqp
+       and vmid.
+   * - The first sixteen levels spanned only 0.405 to 0.995 V.
+     - minor
+     - Levels now span 0.385 to 1.015 V.
+     - convert; the ss_cold run at 0.36 and 1.04 V comes with the corner work.
+   * - A 1 MHz ripple phase-stepped by 1/16 of its period puts every edge on an even tick, so no edge
+       falls shortly before a sampling instant (an edge 10 ns early leaves 9 mV on vout).
+     - serious
+     - The ripple bench walks an edge from 0 to 60 ns ahead of tick 6 of period 1 in 4 ns steps
+       over the sixteen levels, rising and falling in turn; at 10 MHz the walk covers half a period.
+     - ripple and ripple_10mhz; tests/test_ripple.py checks where the edges land.
+   * - The DNL and INL runs left out the residue offset, so a comparator at +60 mV with +30 mV of
+       residue offset and +5 mV of ladder error exhausts the redundancy unseen (2.7 LSB of DNL).
+     - serious
+     - The model's DNL and INL runs add the 3-sigma residue offset from the doubler's mismatch
+       samples and the 5 mV ladder error to the thresholds, in the worst combination of signs.
+     - Comes with the model; listed in signoff/pending.
