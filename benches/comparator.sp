@@ -1,4 +1,4 @@
-* comparator decision error on the shared node sig
+comparator decision error on the shared node sig
 
 .param fast=1
 .param level=0.7875
@@ -65,13 +65,14 @@ xload_low_n low_n load_low_n vdd 0 load_inverter
 .save v(sig) v(high_p) v(high_n) v(low_p) v(low_n)
 
 .control
-* The decision of the second strobe is read, so that each one follows a strobe
-* and a full reset exactly as in the converter.
+* Each run strobes twice and reads the second decision, which then follows a
+* strobe and a full reset as in the converter.
 compose thresholds values 0.7875 0.6125
 let span = 0.1024
 let steps = 11
-let stop = 10*31.25e-9
-let before_strobe = 9*31.25e-9 - 1e-9
+let tick = 31.25e-9
+let stop = 10*tick
+let before_strobe = 9*tick - 1e-9
 let case = 0
 repeat 4
   let is_high = case lt 2

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import sys
 from pathlib import Path
@@ -28,7 +29,7 @@ def read_record(path):
             row = tuple(float(word) for word in words)
         except ValueError:
             row = ()
-        if len(row) != 4:
+        if len(row) != 4 or not all(map(math.isfinite, row)):
             raise RecordError(f"{path}:{number}: expected four numbers, found {line.strip()!r}")
         rows.append(row)
     if not rows:
@@ -63,7 +64,7 @@ def decision_error(rows):
 
 
 def main(folder):
-    errors = {}
+    errors, lines = {}, []
     for comparator in COMPARATORS:
         for path in PATHS:
             record = Path(folder, f"comparator_{comparator}_{path}.txt")
@@ -71,9 +72,10 @@ def main(folder):
             if not inside:
                 print(f"note: {record.name} never changed its decision; the error is a bound", file=sys.stderr)
             errors[comparator, path] = error * 1e3
-            print(f"error_{comparator}_{path}_mv = {errors[comparator, path]:.4f}")
+            lines.append(f"error_{comparator}_{path}_mv = {errors[comparator, path]:.4f}")
         worst = max((errors[comparator, path] for path in PATHS), key=abs)
-        print(f"error_{comparator}_mv = {worst:.4f}")
+        lines.append(f"error_{comparator}_mv = {worst:.4f}")
+    print("\n".join(lines))
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* comparator decision time for a 1 mV overdrive
+comparator decision time for a 1 mV overdrive
 
 .param level=0.7
 .param sign=1

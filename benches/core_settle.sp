@@ -36,7 +36,8 @@ vin_source in_source 0 pwl(0 0.875 {24*tick} 0.875 {24*tick+1n} 0.350 {88*tick} 
 rin in_source vin 1k
 
 * SWITCH CONTROLS
-* Ticks 0 to 24 hold pair A in amplify through period 2, so tick 22 shows where tick 14 settles to.
+* Ticks 0 to 24 hold pair A in amplify and the bottom plates of pair B on vout through period 2, so no switch
+* disturbs vout after tick 14 and tick 22 shows where tick 14 settles to.
 * From tick 24 two conversions follow the phase table, with every digit n at 0.35 V and p at 1.05 V.
 vrst rst_source 0 pwl(0 0 {1*tick} 0 {1*tick+1n} {high} {8*tick} {high} {8*tick+1n} 0
 + {25*tick} 0 {25*tick+1n} {high} {32*tick} {high} {32*tick+1n} 0 {89*tick} 0 {89*tick+1n} {high} {96*tick} {high} {96*tick+1n} 0)
@@ -91,7 +92,7 @@ vb_sum b_sum_source 0 pwl(0 0 {41*tick} 0 {41*tick+1n} {high} {48*tick} {high} {
 + {105*tick} 0 {105*tick+1n} {high} {112*tick} {high} {112*tick+1n} 0 {121*tick} 0 {121*tick+1n} {high} {128*tick} {high} {128*tick+1n} 0
 + {137*tick} 0 {137*tick+1n} {high} {144*tick} {high} {144*tick+1n} 0)
 rb_sum b_sum_source b_sum 50
-vb_fb b_fb_source 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {high} {16*tick} {high} {16*tick+1n} 0
+vb_fb b_fb_source 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {high} {24*tick} {high} {24*tick+1n} 0
 + {33*tick} 0 {33*tick+1n} {high} {40*tick} {high} {40*tick+1n} 0 {41*tick} 0 {41*tick+1n} {high} {48*tick} {high} {48*tick+1n} 0
 + {49*tick} 0 {49*tick+1n} {high} {56*tick} {high} {56*tick+1n} 0 {57*tick} 0 {57*tick+1n} {high} {64*tick} {high} {64*tick+1n} 0
 + {65*tick} 0 {65*tick+1n} {high} {72*tick} {high} {72*tick+1n} 0 {73*tick} 0 {73*tick+1n} {high} {80*tick} {high} {80*tick+1n} 0
@@ -100,7 +101,7 @@ vb_fb b_fb_source 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {high} {16*tick} {high} {16*t
 + {121*tick} 0 {121*tick+1n} {high} {128*tick} {high} {128*tick+1n} 0 {129*tick} 0 {129*tick+1n} {high} {136*tick} {high} {136*tick+1n} 0
 + {137*tick} 0 {137*tick+1n} {high} {144*tick} {high} {144*tick+1n} 0 {145*tick} 0 {145*tick+1n} {high} {152*tick} {high} {152*tick+1n} 0)
 rb_fb b_fb_source b_fb 50
-vb_out b_out_source 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {high} {16*tick} {high} {16*tick+1n} 0
+vb_out b_out_source 0 pwl(0 0 {9*tick} 0 {9*tick+1n} {high} {24*tick} {high} {24*tick+1n} 0
 + {33*tick} 0 {33*tick+1n} {high} {40*tick} {high} {40*tick+1n} 0 {49*tick} 0 {49*tick+1n} {high} {56*tick} {high} {56*tick+1n} 0
 + {65*tick} 0 {65*tick+1n} {high} {72*tick} {high} {72*tick+1n} 0 {81*tick} 0 {81*tick+1n} {high} {88*tick} {high} {88*tick+1n} 0
 + {97*tick} 0 {97*tick+1n} {high} {104*tick} {high} {104*tick+1n} 0 {113*tick} 0 {113*tick+1n} {high} {120*tick} {high} {120*tick+1n} 0

@@ -79,6 +79,7 @@ def shift_lsb(clean, rippled):
 def deck(root, header, netlist, supply):
     # ngspice lowers the case of sim_args, so the controller is linked into the run folder
     converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
+    converter = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{os.path.join(root, "spice", match[1])}"', converter)
     fixture = open(os.path.join(root, "benches", "converter_fixture.spice")).read()
     control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
     return "\n".join(["semper-cycle sixteen levels, supply " + supply.split()[0], f'.include "{header}"', f'.include "{netlist}"',

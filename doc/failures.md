@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while building the converter, with its cause and the fix that stands.
+
+## OTA loop break stalled the transient
+The first loop break for the ota bench was a 1 TH inductor with a 1 F injection capacitor. The slew
+step drove 1 ns edges into the 1 F capacitor and ngspice stopped with "timestep too small". The
+bench now drives the OTA input from a controlled source referred to an RC hold of the output
+(1 GOhm, 1 F), with no inductor.
+
+## Phase margin read as 48 degrees
+The phase of the loop gain was first referred to its value at 1 Hz, which the switch junctions'
+leakage moves by about 30 degrees. The bench now takes the wrapped phase at crossover, so the
+margin is 180 degrees plus that phase.
+
+## Miller capacitor isolated by the nulling device
+The first nulling transistor (W = 1 um) was about 92 kOhm, so the Miller capacitor did nothing.
+The triode device M14 is now sized from its operating-point gds to about 4 kOhm at tt.
+
+## OTA close to oscillation in unity feedback
+With M6 at W 80 L 2 and about 5 kOhm of nulling resistance, the loaded loop had 80 degrees, but the
+light-load unity loop of period 0 crossed near 110 MHz with 14 degrees, because the gain there
+stays flat at gm1 Rz gm6 / (w CL). M6 went to L = 1.5 um and Rz to about 4 kOhm.
+
+## OTA gain of 68 dB
+A plain pMOS load and a 1 um input pair left the gain at 68 dB against the 72 dB target. The load
+is now cascoded, biased locally from vbn, and the pair is 1.5 um long.
+
+## Nulling replica short of headroom
+At ss_cold and 1.605 V the nulling source M11 kept only 47 mV of vds - vdsat. M12 was widened.
+
+## Converter codes 1 % short of full scale
+The first whole-converter run at tt gave codes 1 % short of full scale (convert.error_lsb 1.51).
+The doubler bench traced it to pair B, with 0.67 % of gain error against 0.08 % for pair A. Every
+switch opens at tick 0, and the feedback switch a_fb, at the level of vout, cut off before a_sum at
+0.7 V. Charge that followed the residue was trapped on the OTA's input gate and carried into pair
+B's amplify phase. Opening a_sum 3 ns early in a trial run took pair B to 0.07 %. The tgate now
+drives its pMOS gate one inverter after its nMOS gate, so both devices cut off together at 0.7 V and
+the summing switches open first for any residue. Pair B is now 0.07 % at tt and the converter's
+error is 0.48 LSB.
+
+## Doubler fit bent by the simulator's tolerance
+With the default reltol of 1e-3, the stored outputs moved by 0.3 to 0.5 mV from run to run, which
+bent the doubler fit. The doubler and core_settle decks set reltol = 1e-5.
+
+## Leakage through the open reset switch
+At ss_hot and ff_hot the core output creeps by about 12 uV a tick in hold, about 0.4 nA into the
+summing node, which points at leakage through the open rst switch with the whole residue across it.
+The step-settling figure is 0.021 % at ss_hot and 0.029 % at ff_hot against 0.02 %. Not fixed yet;
+a T-switch or a longer reset device is the likely cure.
+
+## Comparator decided by the other one's kickback
+With a strong tail (W 4 L 0.15) the StrongARM integrated for only 0.3 ns. The kick of the other
+comparator on sig, seen through the vin path's 1 kOhm and tgate while vqp sits behind 1 kOhm alone,
+then set the decision, 17.5 mV off at tt. A weak tail (0.42/1) stretches the integration to
+nanoseconds and brings the error to 5.5 mV, at the cost of 7.7 ns to resolve 1 mV at ss_cold.
+
+## Hysteresis from the SR latch
+With the NAND SR latch on the latch nodes, a +1 mV input at ss_cold decided low. The input
+capacitance of the NAND's series nMOS depends on the stored state, which pulled the comparator
+towards its last decision. Two inverters per side now stand in front of the NAND gates, the first
+skewed to a low threshold so that the common droop of both nodes during integration does not trip
+it.
+
+## Comparisons in an ngspice control block
+`let x = a < 2` in a .control block is read as input redirected from a file named "2", so the
+comparison does nothing and gives no error. The benches use lt and gt.
