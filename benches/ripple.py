@@ -110,8 +110,8 @@ def main(argv):
     points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in waveform(vdd, frequency))
     clean = simulate(folder, "clean", deck(root, header, netlist, "vdd_src vdd_s 0 {vdd}"))
     rippled = simulate(folder, "rippled", deck(root, header, netlist, f"vdd_src vdd_s 0 pwl({points})"))
-    print("clean_codes = " + " ".join(map(str, clean)))
-    print("rippled_codes = " + " ".join(map(str, rippled)))
+    print("clean codes: " + " ".join(map(str, clean)))
+    print("rippled codes: " + " ".join(map(str, rippled)))
     print(f"shift_lsb = {shift_lsb(clean, rippled)}")
     return 0
 

@@ -4,6 +4,10 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import harness  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "comparator_error.py")
 THRESHOLDS = {"high": 0.7875, "low": 0.6125}
@@ -111,18 +115,5 @@ def test_inconsistent_search_fails():
     return code != 0 and not figures
 
 
-def main():
-    tests = [test_known_errors, test_worse_path_is_picked_in_both_orders, test_amplifier_offset_is_not_charged,
-             test_trip_outside_the_range_gives_the_bound, test_missing_file_fails, test_garbled_file_fails,
-             test_inconsistent_search_fails]
-    failed = 0
-    for test in tests:
-        if not test():
-            failed += 1
-            print(f"FAIL {test.__name__}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(harness.run(dict(globals())))

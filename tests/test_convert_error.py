@@ -4,7 +4,10 @@ import subprocess
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import harness  # noqa: E402
 
 import convert_error  # noqa: E402
 
@@ -89,16 +92,4 @@ def test_missing_file_fails(tmp):
 
 
 if __name__ == "__main__":
-    import tempfile
-    passed = failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_"):
-            with tempfile.TemporaryDirectory() as tmp:
-                try:
-                    test(tmp) if test.__code__.co_argcount else test()
-                    passed += 1
-                except AssertionError as error:
-                    failed += 1
-                    print(f"FAIL {name}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    sys.exit(harness.run(dict(globals())))

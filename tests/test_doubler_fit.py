@@ -5,6 +5,10 @@ import subprocess
 import sys
 import tempfile
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import harness  # noqa: E402
+
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SCRIPT = os.path.join(ROOT, "benches", "doubler_fit.py")
 CASES = os.path.join(ROOT, "tests", "cases")
@@ -64,17 +68,5 @@ def test_garbled_file_fails():
     return code != 0 and not figures
 
 
-def main():
-    tests = [test_gains_in_both_orders, test_worse_pair_is_picked, test_offset_sign,
-             test_missing_file_fails, test_garbled_file_fails]
-    failed = 0
-    for test in tests:
-        if not test():
-            failed += 1
-            print(f"FAIL {test.__name__}")
-    print(f"{len(tests) - failed} passed, {failed} failed")
-    return 1 if failed else 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(harness.run(dict(globals())))

@@ -2,7 +2,10 @@ import os
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import harness  # noqa: E402
 
 import ripple  # noqa: E402
 
@@ -73,14 +76,4 @@ def test_period_1mhz():
 
 
 if __name__ == "__main__":
-    passed = failed = 0
-    for name, test in sorted(globals().items()):
-        if name.startswith("test_"):
-            try:
-                test()
-                passed += 1
-            except AssertionError as error:
-                failed += 1
-                print(f"FAIL {name}: {error}")
-    print(f"{passed} passed, {failed} failed")
-    sys.exit(1 if failed else 0)
+    sys.exit(harness.run(dict(globals())))
