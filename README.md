@@ -30,16 +30,16 @@ from an extracted layout yet, and the model is not built yet. "signoff run" is t
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
 | convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | signoff run |
-| convert | 1 LSB | CONVERT_ALL | CONVERT_WHERE | signoff run |
-| ripple, 30 mVpp at 1 MHz | 1 LSB | RIPPLE | RIPPLE_WHERE | signoff run |
-| ripple_10mhz (stretch) | 1 LSB | RIPPLE10 | RIPPLE10_WHERE | signoff run |
-| doubler_gain, 8 mismatch samples, both modes | 0.25 % | DOUBLER | DOUBLER_WHERE | signoff run |
-| ota_gain, both modes | 66 dB | OTA_GAIN | OTA_GAIN_WHERE | signoff run |
-| ota_phase_margin, both modes | 60 deg | OTA_PM | OTA_PM_WHERE | signoff run |
-| comparator_high, 30 samples, 3 sigma | 60 mV | CMP_HIGH | tt | signoff run |
-| comparator_low, 30 samples, 3 sigma | 60 mV | CMP_LOW | tt | signoff run |
-| power_fast | 900 uW | POWER_FAST | tt | signoff run |
-| power_slow | 150 uW | POWER_SLOW | tt | signoff run |
+| convert | 1 LSB | 0.4775 LSB | tt, ss_cold, ff_hot (0.46 at ss_hot) | signoff run |
+| ripple, 30 mVpp at 1 MHz | 1 LSB | 1 LSB, met with no margin | every corner | signoff run |
+| ripple_10mhz (stretch) | 1 LSB | 1 LSB | every corner | signoff run |
+| doubler_gain, 8 mismatch samples, both modes | 0.25 % | 0.189 % | ff_hot, slow mode, sample 5 | signoff run |
+| ota_gain, both modes | 66 dB | 70.85 dB | ss_cold, slow mode | signoff run |
+| ota_phase_margin, both modes | 60 deg | 70.4 deg | ff_hot, fast mode | signoff run |
+| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -8.3 to 18.8 mV | tt | signoff run |
+| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.4 to 15.5 mV | tt | signoff run |
+| power_fast | 900 uW | 322.5 uW | tt | signoff run |
+| power_slow | 150 uW | 55.7 uW | tt | signoff run |
 | model_dnl, model_inl, model_agreement, model_enob | | not built | | |
 | controller_bench, controller_reset | | not built | | |
 | flow_violations, flow_setup_slack, flow_hold_slack | | not built | | |
@@ -48,13 +48,13 @@ Review cases kept as the project's own rows:
 
 | Row | Limit | Worst figure | Where | Run |
 |---|---|---|---|---|
-| ota_headroom, least vds - vdsat | 50 mV | HEADROOM | ss_cold, 1.605 V | signoff run |
-| ota_swing, least gain over 0.35 to 1.05 V | 66 dB | SWING | SWING_WHERE | signoff run |
-| tgate_ron_cold, worst on-resistance | 1 kOhm | RON_COLD | ss_cold, 1.605 V | signoff run |
-| tgate_ron_typical | 1 kOhm | RON_TT | tt | signoff run |
-| core_step_settling, tick 6 against 8 ticks later | 0.02 % | SETTLE | SETTLE_WHERE | signoff run |
-| sum_low and sum_high, summing node | 0.17 to 1.52 V | SUM | SUM_WHERE | signoff run |
-| comparator_resolve, 1 mV at vqn, vqp, vmid | 10 ns | RESOLVE | ss_cold, 1.605 V | signoff run |
+| ota_headroom, least vds - vdsat | 50 mV | 58.2 mV | ss_cold, 1.605 V, fast mode | signoff run |
+| ota_swing, least gain over 0.35 to 1.05 V | 66 dB | 68.8 dB | ff_hot, fast mode | signoff run |
+| tgate_ron_cold, worst on-resistance | 1 kOhm | 0.782 kOhm | ss_cold, 1.605 V | signoff run |
+| tgate_ron_typical | 1 kOhm | 0.205 kOhm | tt | signoff run |
+| core_step_settling, tick 6 against 8 ticks later | 0.02 % | 0.0289 %, missed (0.021 % at ss_hot, 0.0012 % at tt) | ff_hot | signoff run |
+| sum_low and sum_high, summing node | 0.17 to 1.52 V | 0.380 to 1.109 V | ff_hot, tt | signoff run |
+| comparator_resolve, 1 mV at vqn, vqp, vmid | 10 ns | 7.74 ns | ss_cold, 1.605 V | signoff run |
 
 The RSD redundancy is shown by `make technique`: with vqp and vqn both moved by +50 mV, and again by
 -50 mV, the sixteen codes at tt are the same as with the nominal thresholds (convert.error_lsb 0.4775
@@ -62,9 +62,17 @@ LSB both times, `signoff sim signoff/semper_cycle.toml convert --corner tt --at 
 and `=-0.05`). Moved by +200 mV, past the 87.5 mV of redundancy, the same run gives 25.65 LSB.
 
 One convert run (36 us of fast mode, one thread) took 2 min 41 s of CPU at ss_cold and 2 min 52 s at
-ff_hot (`signoff sim ... convert`, schematic), under the 6 minutes allowed. The CI run takes WALL
-minutes of wall time on 8 cores; the doubler's 64 runs at a reltol of 1e-5, the comparator's 30
+ff_hot (`signoff sim ... convert`, schematic), under the 6 minutes allowed. The whole `signoff run`
+took 32.6 minutes of wall time and 249 CPU-minutes on 8 cores; the doubler's 64 runs at a reltol of 1e-5, the comparator's 30
 mismatch samples and the sixteen ripple processes take most of it.
+
+## Open items
+
+signoff/pending lists what is not met or not built, and CI prints it. The real-number model, the
+controller's self-checking and reset benches, the controller's OpenROAD flow, the core layout with
+its extracted configuration, and the planted faults are not built yet, so their rows stand open.
+The own row core_step_settling misses at ss_hot and ff_hot, where leakage through the open reset
+switch moves the held output.
 
 ## Use
 
