@@ -62,8 +62,9 @@ LSB both times, `signoff sim signoff/semper_cycle.toml convert --corner tt --at 
 and `=-0.05`). Moved by +200 mV, past the 87.5 mV of redundancy, the same run gives 25.65 LSB.
 
 One convert run (36 us of fast mode, one thread) took 2 min 41 s of CPU at ss_cold and 2 min 52 s at
-ff_hot (`signoff sim ... convert`, schematic), under the 6 minutes allowed. The whole `signoff run`
-took 32.6 minutes of wall time and 249 CPU-minutes on 8 cores; the doubler's 64 runs at a reltol of 1e-5, the comparator's 30
+ff_hot (`signoff sim ... convert`, schematic), under the 6 minutes allowed. `bash .ci/run` in a clean
+clone, with an empty HOME, took 35.4 minutes of wall time and 270 CPU-minutes on 8 cores and ended in
+SIGNOFF OPEN; the doubler's 64 runs at a reltol of 1e-5, the comparator's 30
 mismatch samples and the sixteen ripple processes take most of it.
 
 ## Open items
