@@ -9,8 +9,19 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import convert_error  # noqa: E402
 
-TCLK = 31.25e-9
-TSTART = 10e-9
+FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "converter_fixture.spice")
+
+
+def fixture_seconds(name):
+    """A time .param of the converter fixture in ns, so the edges follow its clock."""
+    found = re.search(rf"(?m)^\.param\b.*\b{name}=([0-9.]+)n\b", open(FIXTURE).read())
+    if not found:
+        raise ValueError(f"no .param {name} in ns in {FIXTURE}")
+    return float(found[1] + "e-9")
+
+
+TCLK = fixture_seconds("tclk")
+TSTART = fixture_seconds("tstart")
 TCONV = 64 * TCLK
 CONVERSIONS = 17
 EDGE = 5e-9
@@ -80,7 +91,7 @@ def deck(root, header, netlist, supply):
     # ngspice lowers the case of sim_args, so the controller is linked into the run folder
     converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
     converter = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{os.path.join(root, "spice", match[1])}"', converter)
-    fixture = open(os.path.join(root, "benches", "converter_fixture.spice")).read()
+    fixture = open(FIXTURE).read()
     control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
     return "\n".join(["semper-cycle sixteen levels, supply " + supply.split()[0], f'.include "{header}"', f'.include "{netlist}"',
                       ".param fast=1", converter, fixture, supply, "rdd vdd_s vdd 1", control, ".end", ""])
