@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS    := ota cap_array tgate comparator bias_bank
+CELLS    := ota cap_array tgate nswitch tswitch comparator bias_bank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/semper_cycle.toml
 SIM      := signoff sim $(CONFIG)

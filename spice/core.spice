@@ -3,14 +3,14 @@
 
 * AMPLIFIER AND RESET
 xamplifier sum vmid vout vbp vbn fast vdd vss ota
-xswitch_rst vout sum rst vdd vss tgate
+xswitch_rst vout sum vmid rst vdd vss tswitch
 
 * CAPACITOR ARRAY
 xcapacitors ta c1a c2a tb c1b c2b vss cap_array
 
 * PAIR A SWITCHES
-xswitch_a_top ta vmid a_top vdd vss tgate
-xswitch_a_sum ta sum a_sum vdd vss tgate
+xswitch_a_top ta vmid a_top vdd vss nswitch
+xswitch_a_sum ta sum a_sum vdd vss nswitch
 xswitch_a_fb c1a vout a_fb vdd vss tgate
 xswitch_a_out c2a vout a_out vdd vss tgate
 xswitch_a_in1 c1a vin a_in vdd vss tgate
@@ -20,8 +20,8 @@ xswitch_a_m c2a vmid a_m vdd vss tgate
 xswitch_a_n c2a vrefn a_n vdd vss tgate
 
 * PAIR B SWITCHES
-xswitch_b_top tb vmid b_top vdd vss tgate
-xswitch_b_sum tb sum b_sum vdd vss tgate
+xswitch_b_top tb vmid b_top vdd vss nswitch
+xswitch_b_sum tb sum b_sum vdd vss nswitch
 xswitch_b_fb c1b vout b_fb vdd vss tgate
 xswitch_b_out c2b vout b_out vdd vss tgate
 xswitch_b_p c2b vrefp b_p vdd vss tgate
@@ -34,15 +34,4 @@ xswitch_cmp_out vout sig cmp_out vdd vss tgate
 xswitch_thr_q vqn thr thr_q vdd vss tgate
 xswitch_thr_mid vmid thr thr_mid vdd vss tgate
 
-* WIRE LOAD ESTIMATES
-cw_sum sum vss 20f    $ OTA input gate route to three switches
-cw_ta ta vss 15f      $ top-plate strap of two units and two switches
-cw_tb tb vss 15f      $ top-plate strap of two units and two switches
-cw_c1a c1a vss 10f    $ met3 plate fringe and three switch drains
-cw_c2a c2a vss 15f    $ met3 plate fringe and six switch drains
-cw_c1b c1b vss 10f    $ met3 plate fringe and two switch drains
-cw_c2b c2b vss 15f    $ met3 plate fringe and five switch drains
-cw_vout vout vss 30f  $ longest route, OTA output to six switches
-cw_sig sig vss 20f    $ mux to both comparator inputs
-cw_thr thr vss 10f    $ short route to the low comparator
 .ends core

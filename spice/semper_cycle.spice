@@ -12,6 +12,10 @@ xbias ibias fast vbp vbn vdd vss bias_bank
 xhigh sig vqp strobe hi hi_b vdd vss comparator
 xlow sig thr strobe lo lo_b vdd vss comparator
 
+* ROUTES OUT TO THE COMPARATORS
+cw_sig sig vss 20f    $ mux to both comparator inputs
+cw_thr thr vss 10f    $ short route to the low comparator
+
 * PINS INTO LOGIC
 ain [clk rst_n mode hi lo] [d_clk d_rst_n d_mode d_hi d_lo] semper_pin_in
 

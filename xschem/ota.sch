@@ -14,50 +14,50 @@ C {iopin.sym} -400 -420 0 0 {name=p7 lab=vdd}
 C {iopin.sym} -400 -390 0 0 {name=p8 lab=vss}
 T {fast is left open: the nulling device follows the bank current, so no switch is needed} -400 -330 0 0 0.2 0.2 {}
 T {INPUT PAIR AND TAIL} 0 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=M5 L=2 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -600 0 0 {name=M5 L=2 W=100 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -570 0 1 {name=l1 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 -630 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {20 fingers of the bank unit, 25 uA. Low vdsat keeps 50 mV at ss_cold, 1.605 V} 160 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=M1A L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {20 bank units in four 25 um fingers, 25 uA. Low vdsat keeps 50 mV at ss_cold, 1.605 V} 160 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -400 0 0 {name=M1A L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -370 0 1 {name=l5 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 80 -400 0 0 {name=l6 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 -430 0 1 {name=l7 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -400 0 1 {name=l8 sig_type=std_logic lab=tail}
 T {W 60 L 1.5 per side: L for 3 dB of gain, W for Vsg 0.75 V at ss_cold} 160 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2A L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M2A L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 -170 0 1 {name=l9 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 80 -200 0 0 {name=l10 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 120 -230 0 1 {name=l11 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 -200 0 1 {name=l12 sig_type=std_logic lab=tail}
 T {four instances per side for common centroid} 160 -220 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=M1B L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=M1B L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -370 0 1 {name=l13 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 480 -400 0 0 {name=l14 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 520 -430 0 1 {name=l15 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -400 0 1 {name=l16 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M2B L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -200 0 0 {name=M2B L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 -170 0 1 {name=l17 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 480 -200 0 0 {name=l18 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 520 -230 0 1 {name=l19 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 520 -200 0 1 {name=l20 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M1C L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -400 0 0 {name=M1C L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -370 0 1 {name=l21 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 880 -400 0 0 {name=l22 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 920 -430 0 1 {name=l23 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -400 0 1 {name=l24 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=M2C L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 -200 0 0 {name=M2C L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -170 0 1 {name=l25 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 880 -200 0 0 {name=l26 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 920 -230 0 1 {name=l27 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 920 -200 0 1 {name=l28 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=M1D L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -400 0 0 {name=M1D L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -370 0 1 {name=l29 sig_type=std_logic lab=mirror}
 C {lab_pin.sym} 1280 -400 0 0 {name=l30 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 1320 -430 0 1 {name=l31 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 1320 -400 0 1 {name=l32 sig_type=std_logic lab=tail}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=M2D L=1.5 W=15 nf=3 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=M2D L=1.5 W=15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 -170 0 1 {name=l33 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 1280 -200 0 0 {name=l34 sig_type=std_logic lab=inp}
 C {lab_pin.sym} 1320 -230 0 1 {name=l35 sig_type=std_logic lab=tail}
@@ -76,50 +76,50 @@ C {lab_pin.sym} 520 130 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 520 100 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {L 1.5 as M6, so both share one Vth} 560 80 0 0 0.2 0.2 {}
 T {SECOND STAGE} 0 280 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M6 L=1.5 W=60 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 400 0 0 {name=M6 L=1.5 W=60 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 370 0 1 {name=l45 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 400 0 0 {name=l46 sig_type=std_logic lab=stage1}
 C {lab_pin.sym} 120 430 0 1 {name=l47 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 400 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {120 uA; L 1.5 keeps the Miller node light, W 60 for gain at 0.35 V out} 160 380 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=M7A L=2 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 600 0 0 {name=M7A L=2 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 630 0 1 {name=l49 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 80 600 0 0 {name=l50 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 120 570 0 1 {name=l51 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 600 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {24 bank units, 30 uA each} 160 580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 800 0 0 {name=M8A L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {24 bank units in four 30 um fingers, 30 uA each} 160 580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 800 0 0 {name=M8A L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 120 830 0 1 {name=l53 sig_type=std_logic lab=out}
 C {lab_pin.sym} 80 800 0 0 {name=l54 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 120 770 0 1 {name=l55 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 120 800 0 1 {name=l56 sig_type=std_logic lab=vdd}
 T {raises the load resistance; gain holds up to 1.05 V out at 1.62 V} 160 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=M7B L=2 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 600 0 0 {name=M7B L=2 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 630 0 1 {name=l57 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 480 600 0 0 {name=l58 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 520 570 0 1 {name=l59 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 600 0 1 {name=l60 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=M8B L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 800 0 0 {name=M8B L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 520 830 0 1 {name=l61 sig_type=std_logic lab=out}
 C {lab_pin.sym} 480 800 0 0 {name=l62 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 520 770 0 1 {name=l63 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 520 800 0 1 {name=l64 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M7C L=2 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 600 0 0 {name=M7C L=2 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 630 0 1 {name=l65 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 880 600 0 0 {name=l66 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 570 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 920 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=M8C L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 800 0 0 {name=M8C L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 830 0 1 {name=l69 sig_type=std_logic lab=out}
 C {lab_pin.sym} 880 800 0 0 {name=l70 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 920 770 0 1 {name=l71 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 920 800 0 1 {name=l72 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=M7D L=2 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 600 0 0 {name=M7D L=2 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 630 0 1 {name=l73 sig_type=std_logic lab=cascode}
 C {lab_pin.sym} 1280 600 0 0 {name=l74 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 570 0 1 {name=l75 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 600 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=M8D L=1 W=120 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 800 0 0 {name=M8D L=1 W=120 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1320 830 0 1 {name=l77 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1280 800 0 0 {name=l78 sig_type=std_logic lab=cascode_bias}
 C {lab_pin.sym} 1320 770 0 1 {name=l79 sig_type=std_logic lab=cascode}
