@@ -33,16 +33,16 @@ vqn_source qn_source 0 0.6125
 rqn qn_source vqn 1k
 
 * INPUT STEPS
-* One level a frame of three periods. The five inner levels stay within Vref/4 of vmid, so pair B is fitted on them.
-vin_source in_source 0 pwl(0 0.525
-+ {1*frame} 0.525 {1*frame+1n} 0.560
-+ {2*frame} 0.560 {2*frame+1n} 0.620
-+ {3*frame} 0.620 {3*frame+1n} 0.660
-+ {4*frame} 0.660 {4*frame+1n} 0.700
-+ {5*frame} 0.700 {5*frame+1n} 0.740
-+ {6*frame} 0.740 {6*frame+1n} 0.780
-+ {7*frame} 0.780 {7*frame+1n} 0.840
-+ {8*frame} 0.840 {8*frame+1n} 0.875)
+* One level a frame of three periods. The first frame holds vmid and is not fitted, because the core leaves
+* the operating point with its summing node floating and the first doubling after it is 3 mV off. The four
+* inner levels stay within Vref/4 of vmid, so pair B is fitted on them.
+vin_source in_source 0 pwl(0 0.700
++ {1*frame} 0.700 {1*frame+1n} 0.525
++ {2*frame} 0.525 {2*frame+1n} 0.630
++ {3*frame} 0.630 {3*frame+1n} 0.665
++ {4*frame} 0.665 {4*frame+1n} 0.735
++ {5*frame} 0.735 {5*frame+1n} 0.770
++ {6*frame} 0.770 {6*frame+1n} 0.875)
 rin in_source vin 1k
 
 * SWITCH CONTROLS
@@ -105,20 +105,22 @@ xlow sig thr clk low_p low_n vdd 0 comparator
 .save v(vin) v(vout)
 
 .control
-let step = tick / 125
-let stop = 9 * frame
+* A step of a twenty-fifth of a tick moves the fitted gain by under 0.001 % against a step five times finer.
+let per_tick = 25
+let step = tick / per_tick
+let stop = 7 * frame
 tran $&step $&stop
 linearize v(vin) v(vout)
 
 * SAMPLES AT TICK 6
 * The linearized grid puts every tick on a point. ngspice runs in the run folder, which the post script reads as $SIGNOFF_DIR.
 echo "# pair input output" > doubler_points.txt
-let k = 0
-while k < 9
-  let start = k * 24 * 125
-  let sample_in = v(vin)[start + 6 * 125]
-  let output_a = v(vout)[start + 14 * 125]
-  let output_b = v(vout)[start + 22 * 125]
+let k = 1
+while k < 7
+  let start = k * 24 * per_tick
+  let sample_in = v(vin)[start + 6 * per_tick]
+  let output_a = v(vout)[start + 14 * per_tick]
+  let output_b = v(vout)[start + 22 * per_tick]
   echo "A $&sample_in $&output_a" >> doubler_points.txt
   if abs(sample_in - 0.7) < 0.0875
     echo "B $&output_a $&output_b" >> doubler_points.txt

@@ -1,4 +1,4 @@
-tgate on-resistance over the signal range
+switch on-resistance over the signal range
 
 * SUPPLY AND ENABLE
 vsupply vdd_source 0 {vdd}
@@ -11,6 +11,13 @@ renable en_source en 50
 vsignal a 0 0.7
 vprobe b a 0.01
 xswitch a b en vdd 0 tgate
+
+* The nMOS-only switches and the reset T-switch only ever pass levels near vmid. Their b side sits 10 mV
+* above a as well, and the T-switch's middle node is pulled to a while it is open.
+vprobe_n bn a 0.01
+xnswitch a bn en vdd 0 nswitch
+vprobe_t bt a 0.01
+xtswitch a bt a en vdd 0 tswitch
 
 .control
 dc vsignal 0.3 1.1 0.01
@@ -29,5 +36,16 @@ echo "at_350mv_kohm = $&at_350mv"
 echo "at_700mv_kohm = $&at_700mv"
 echo "at_850mv_kohm = $&at_850mv"
 echo "at_1050mv_kohm = $&at_1050mv"
+
+* NEAR VMID
+* The summing node and top plates sit within the residue offset of vmid: 0.68 V is point 38 and 0.72 V point 42
+let ron_n = 0.01 / (-i(vprobe_n))
+let ron_t = 0.01 / (-i(vprobe_t))
+let near_n = ron_n[38,42]
+let near_t = ron_t[38,42]
+let nswitch_worst = vecmax(near_n) / 1000
+let tswitch_worst = vecmax(near_t) / 1000
+echo "nswitch_worst_kohm = $&nswitch_worst"
+echo "tswitch_worst_kohm = $&tswitch_worst"
 .endc
 .end
