@@ -166,6 +166,15 @@ let residue = settled - v(vmid)[22 * 125]
 let step_error = 100 * abs(early - settled) / abs(residue)
 echo "step_error_pct = $&step_error"
 
+* HOLD DRIFT
+* Junction leakage of the switches on the summing node moves the held output at a steady rate. The drift is
+* read over ticks 16 to 22, after settling, and the step error is printed again with that line taken off.
+let drift = (settled - v(vout)[16 * 125]) / 6
+let drift_uv = 1e6 * drift
+let drift_free = 100 * abs(early - (settled - 8 * drift)) / abs(residue)
+echo "hold_drift_uv_per_tick = $&drift_uv"
+echo "step_error_drift_free_pct = $&drift_free"
+
 * STORED SAMPLE
 let stored = (v(xcore.c1b)[14 * 125] + v(xcore.c2b)[14 * 125]) / 2 - v(xcore.tb)[14 * 125]
 let target = v(vout)[14 * 125] - v(vmid)[14 * 125]
