@@ -13,9 +13,11 @@ vprobe b a 0.01
 xswitch a b en vdd 0 tgate
 
 * The nMOS-only switches and the reset T-switch only ever pass levels near vmid. Their b side sits 10 mV
-* above a as well, and the T-switch's middle node is pulled to a while it is open.
+* above a as well. The isolated p-well of the nMOS-only switch sits at vmid, and the T-switch's middle
+* node and well follow a, since its ref pin is tied there.
+vwell well 0 0.7
 vprobe_n bn a 0.01
-xnswitch a bn en vdd 0 nswitch
+xnswitch a bn en vdd 0 well nswitch
 vprobe_t bt a 0.01
 xtswitch a bt a en vdd 0 tswitch
 

@@ -9,8 +9,8 @@ xswitch_rst vout sum vmid rst vdd vss tswitch
 xcapacitors ta c1a c2a tb c1b c2b vss cap_array
 
 * PAIR A SWITCHES
-xswitch_a_top ta vmid a_top vdd vss nswitch
-xswitch_a_sum ta sum a_sum vdd vss nswitch
+xswitch_a_top ta vmid a_top vdd vss vmid nswitch
+xswitch_a_sum ta sum a_sum vdd vss vmid nswitch
 xswitch_a_fb c1a vout a_fb vdd vss tgate
 xswitch_a_out c2a vout a_out vdd vss tgate
 xswitch_a_in1 c1a vin a_in vdd vss tgate
@@ -20,8 +20,8 @@ xswitch_a_m c2a vmid a_m vdd vss tgate
 xswitch_a_n c2a vrefn a_n vdd vss tgate
 
 * PAIR B SWITCHES
-xswitch_b_top tb vmid b_top vdd vss nswitch
-xswitch_b_sum tb sum b_sum vdd vss nswitch
+xswitch_b_top tb vmid b_top vdd vss vmid nswitch
+xswitch_b_sum tb sum b_sum vdd vss vmid nswitch
 xswitch_b_fb c1b vout b_fb vdd vss tgate
 xswitch_b_out c2b vout b_out vdd vss tgate
 xswitch_b_p c2b vrefp b_p vdd vss tgate

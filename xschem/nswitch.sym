@@ -6,7 +6,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -20 60 100 {}
+B 4 -60 -20 60 120 {}
 L 4 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=a dir=inout}
 T {a} -55 -6 0 0 0.2 0.2 {}
@@ -22,5 +22,8 @@ T {vdd} -55 54 0 0 0.2 0.2 {}
 L 4 -80 80 -60 80 {}
 B 5 -82.5 77.5 -77.5 82.5 {name=vss dir=inout}
 T {vss} -55 74 0 0 0.2 0.2 {}
-T {@symname} -50 105 0 0 0.25 0.25 {}
+L 4 -80 100 -60 100 {}
+B 5 -82.5 97.5 -77.5 102.5 {name=well dir=inout}
+T {well} -55 94 0 0 0.2 0.2 {}
+T {@symname} -50 125 0 0 0.25 0.25 {}
 T {@name} -50 -35 0 0 0.25 0.25 {}

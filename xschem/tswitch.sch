@@ -10,7 +10,7 @@ C {iopin.sym} -300 -140 0 0 {name=p3 lab=ref}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=en}
 C {iopin.sym} -300 -80 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -300 -50 0 0 {name=p6 lab=vss}
-T {SERIES PAIR AND SHUNT} 0 -260 0 0 0 0.3 0.3 {}
+T {SERIES PAIR AND SHUNT} 0 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -150 0 0 {name=M1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -180 0 0 {name=l1 lab=a}
 C {lab_pin.sym} -20 -150 0 0 {name=l2 lab=en_n}
@@ -20,15 +20,15 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M2 L=0.15 W=6 nf=1 mult=1 ad="'
 C {lab_pin.sym} 20 -30 0 0 {name=l5 lab=mid}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=en_n}
 C {lab_pin.sym} 20 30 0 0 {name=l7 lab=b}
-C {lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l8 lab=ref}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 150 0 0 {name=M7 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 120 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} -20 150 0 0 {name=l10 lab=en_b}
 C {lab_pin.sym} 20 180 0 0 {name=l11 lab=ref}
-C {lab_pin.sym} 20 150 0 0 {name=l12 lab=vss}
-T {W 6 each: 1.3 kOhm in series at vmid at ss_cold, 1.605 V; the pole it makes with the summing node sits far above the reset loop crossover} 40 -110 0 0 0 0.2 0.2 {}
-T {holds mid at ref while open, so b sees neither the swing of a nor its leakage} 40 190 0 0 0 0.2 0.2 {}
-T {DRIVER INVERTERS} 400 -260 0 0 0 0.3 0.3 {}
+C {lab_pin.sym} 20 150 0 0 {name=l12 lab=ref}
+T {W 6 each: 1.2 kOhm in series at vmid at ss_cold, 1.605 V; the pole it makes with the summing node sits far above the reset loop crossover} 40 -110 0 0 0.2 0.2 {}
+T {holds mid at ref while open, so b sees neither the swing of a nor its leakage. M2 and M7 sit in an isolated p-well on ref, so the junctions on b see no bias and do not leak at 125 C} 40 190 0 0 0.2 0.2 {}
+T {DRIVER INVERTERS} 400 -260 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -180 0 0 {name=M3 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -150 0 0 {name=l13 lab=en_b}
 C {lab_pin.sym} 380 -180 0 0 {name=l14 lab=en}
@@ -49,4 +49,4 @@ C {lab_pin.sym} 720 -110 0 0 {name=l25 lab=en_n}
 C {lab_pin.sym} 680 -80 0 0 {name=l26 lab=en_b}
 C {lab_pin.sym} 720 -50 0 0 {name=l27 lab=vss}
 C {lab_pin.sym} 720 -80 0 0 {name=l28 lab=vss}
-T {small, so en sees one light gate} 440 -140 0 0 0 0.2 0.2 {}
+T {small, so en sees one light gate} 440 -140 0 0 0.2 0.2 {}
