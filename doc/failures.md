@@ -43,11 +43,22 @@ error is 0.48 LSB.
 With the default reltol of 1e-3, the stored outputs moved by 0.3 to 0.5 mV from run to run, which
 bent the doubler fit. The doubler and core_settle decks set reltol = 1e-5.
 
-## Leakage through the open reset switch
-At ss_hot and ff_hot the core output creeps by about 12 uV a tick in hold, about 0.4 nA into the
-summing node, which points at leakage through the open rst switch with the whole residue across it.
-The step-settling figure is 0.021 % at ss_hot and 0.029 % at ff_hot against 0.02 %. Not fixed yet;
-a T-switch or a longer reset device is the likely cure.
+## Leakage onto the summing node
+At ss_hot and ff_hot the core output crept by about 12 uV a tick in hold (core_step_settling 0.021 % and
+0.029 % in fast mode against 0.02 %). A T-switch for rst and nMOS-only switches on sum, ta and tb took
+it only to 8 uV a tick at ff_hot, and slow mode, which holds eight times longer, gave 0.196 % at ff_hot
+and 0.154 % at ss_hot. An operating point of one switch at ff_hot showed the cause: the n+ junctions of
+the switches on the summing node leak about 70 pA each to the substrate at 125 C, about 0.3 nA in all,
+whatever the switch's own Vds. The nMOS devices on sum, ta and tb (nswitch, and the T-switch's inner
+device and shunt) now sit in an isolated p-well on vmid inside deep n-well. Their junctions see no bias,
+so the drift fell to under 1 uV a tick, and the step error to 0.0019 % at worst in both modes. The body
+effect went with it: the nMOS-only switch is 0.53 kOhm within 20 mV of vmid at ss_cold, 1.605 V.
+
+## Doubling after the operating point
+The first frame of the doubler deck came out about 3 mV off at ff_hot, whatever its level, which put
+pair A at 0.40 % in slow mode. The core leaves the operating point with its summing node floating, so
+the first doubling does not start from the state that every later one does. The deck now opens with a
+frame at vmid that is not fitted, and pair A is 0.049 % there.
 
 ## Comparator decided by the other one's kickback
 With a strong tail (W 4 L 0.15) the StrongARM integrated for only 0.3 ns. The kick of the other
