@@ -1,4 +1,4 @@
-"""Largest code shift of the sixteen-level test under supply ripple: a clean and a rippled run, one process each."""
+"""Largest code shift and residue disturbance of the sixteen-level test under supply ripple: a clean and a rippled run, one process each."""
 
 import os
 import re
@@ -26,15 +26,16 @@ TCONV = 64 * TCLK
 CONVERSIONS = 17
 EDGE = 5e-9
 SWING = 0.030
+PERIODS = range(1, 8)
 
 
 def conversion_start(index):
     return TSTART + TCLK + index * TCONV
 
 
-def sampling_instant(index):
-    """Tick 6 of period 1, where the first residue is stored."""
-    return conversion_start(index) + 8 * TCLK + 6 * TCLK
+def sampling_instant(index, period=1):
+    """Tick 6 of a period, where the sampling pair's top plates open on that period's residue."""
+    return conversion_start(index) + (8 * period + 6) * TCLK
 
 
 def edge_offsets(frequency):
@@ -87,14 +88,82 @@ def shift_lsb(clean, rippled):
     return max(abs(a - b) for a, b in zip(clean, rippled))
 
 
+# RESIDUE DISTURBANCE
+def residue_name(index, period):
+    return f"residue_{index}_{period}"
+
+
+def residue_measures():
+    """Control lines that read vout less vmid at every sampling instant of the sixteen valid conversions."""
+    lines = ["let stored = v(xdut.vout) - v(vmid)"]
+    for index in range(1, CONVERSIONS):
+        for period in PERIODS:
+            lines.append(f"meas tran {residue_name(index, period)} find stored at={sampling_instant(index, period):.9e}")
+    return lines
+
+
+def read_residues(text):
+    """Stored residues by (conversion, period) from a log; every one must have been measured."""
+    found = {}
+    for name, number in re.findall(r"(?m)^\s*(residue_\d+_\d+)\s*=\s*(\S+)", text):
+        try:
+            found[name] = float(number)
+        except ValueError:
+            raise ValueError(f"{name} reads {number!r}, not a number") from None
+    residues, missing = {}, []
+    for index in range(1, CONVERSIONS):
+        for period in PERIODS:
+            name = residue_name(index, period)
+            if name in found:
+                residues[index, period] = found[name]
+            else:
+                missing.append(name)
+    if missing:
+        raise ValueError(f"no value for {len(missing)} residues, first {missing[0]}")
+    return residues
+
+
+def input_referred(value, residues):
+    """Each residue of one conversion as an input, r(k) / 2^k with the digits taken so far added back.
+
+    The digits are read from the residues themselves, d(k) = round((2 r(k-1) - r(k)) / Vref), so a run
+    that took another digit near a threshold is compared on what it stores and not on the redundancy.
+    """
+    inputs, previous, digits = [], value, 0.0
+    for period, residue in enumerate(residues, start=1):
+        digit = round((2 * previous - residue) / convert_error.VREF)
+        if digit not in (-1, 0, 1):
+            raise ValueError(f"period {period}: residue {residue:.4f} V after {previous:.4f} V is no RSD step")
+        digits = 2 * digits + digit
+        inputs.append((residue + digits * convert_error.VREF) / 2 ** period)
+        previous = residue
+    return inputs
+
+
+def residue_disturbance(clean, rippled):
+    """Largest |rippled - clean| stored residue, referred to the input in LSB, with its conversion and period."""
+    worst = None
+    for index in range(1, CONVERSIONS):
+        value = convert_error.level(index - 1)
+        calm = input_referred(value, [clean[index, period] for period in PERIODS])
+        moved = input_referred(value, [rippled[index, period] for period in PERIODS])
+        for period, a, b in zip(PERIODS, calm, moved):
+            size = abs(b - a) / convert_error.LSB
+            if worst is None or size > worst[0]:
+                worst = (size, index, period)
+    return worst
+
+
+# DECKS
 def deck(root, header, netlist, supply):
     # ngspice lowers the case of sim_args, so the controller is linked into the run folder
     converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
     converter = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{os.path.join(root, "spice", match[1])}"', converter)
     fixture = open(FIXTURE).read()
     control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
+    control = control[:-len(".endc")] + "\n".join(residue_measures()) + "\n.endc"
     return "\n".join(["semper-cycle sixteen levels, supply " + supply.split()[0], f'.include "{header}"', f'.include "{netlist}"',
-                      ".param fast=1", converter, fixture, supply, "rdd vdd_s vdd 1", control, ".end", ""])
+                      ".param fast=1", converter, fixture, ".save v(xdut.vout) v(vmid)", supply, "rdd vdd_s vdd 1", control, ".end", ""])
 
 
 def simulate(folder, name, text):
@@ -107,7 +176,7 @@ def simulate(folder, name, text):
     text = open(log, errors="replace").read()
     if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
         raise RuntimeError(f"ngspice failed in {log}")
-    return convert_error.read_codes(text)
+    return convert_error.read_codes(text), read_residues(text)
 
 
 def main(argv):
@@ -119,11 +188,14 @@ def main(argv):
         os.remove(link)
     os.symlink(os.path.join(root, "build", "rtl", "controller.vvp"), link)
     points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in waveform(vdd, frequency))
-    clean = simulate(folder, "clean", deck(root, header, netlist, "vdd_src vdd_s 0 {vdd}"))
-    rippled = simulate(folder, "rippled", deck(root, header, netlist, f"vdd_src vdd_s 0 pwl({points})"))
+    clean, clean_residues = simulate(folder, "clean", deck(root, header, netlist, "vdd_src vdd_s 0 {vdd}"))
+    rippled, rippled_residues = simulate(folder, "rippled", deck(root, header, netlist, f"vdd_src vdd_s 0 pwl({points})"))
     print("clean codes: " + " ".join(map(str, clean)))
     print("rippled codes: " + " ".join(map(str, rippled)))
     print(f"shift_lsb = {shift_lsb(clean, rippled)}")
+    size, index, period = residue_disturbance(clean_residues, rippled_residues)
+    print(f"largest residue disturbance in conversion {index}, period {period}")
+    print(f"residue_disturbance_lsb = {size:.4f}")
     return 0
 
 

@@ -14,7 +14,7 @@ later part says which part brings it.
      - Fix
      - Test or run
    * - With eight ternary digits the last step had no redundancy: high comparator 75 mV high,
-       vin = vmid + 2.5 mV gives code 0 where 1 is right (model |DNL| 0.64 LSB).
+       vin = vmid + 2.5 mV gives code 0 where 1 is right (model \|DNL\| 0.64 LSB).
      - serious
      - Seven ternary digits, then one binary decision at vmid taken by the low comparator with its
        threshold switched to vmid in period 7; code = M - 1 + b.
@@ -95,3 +95,34 @@ later part says which part brings it.
      - The model's DNL and INL runs add the 3-sigma residue offset from the doubler's mismatch
        samples and the 5 mV ladder error to the thresholds, in the worst combination of signs.
      - Comes with the model; listed in signoff/pending.
+   * - In period 0 the OTA sits in unity feedback through rst with only the open switches on its
+       output, and no committed bench measured that loop. A larger nulling resistance makes it
+       cross again above 100 MHz with little or no margin.
+     - serious
+     - benches/reset_loop.sp holds the period-0 state with the tswitch closed. It reads the least
+       margin over every 0 dB crossing by Tian's double injection at the OTA gate, and releases
+       the output from 1.05 V and from 0.35 V as rst closes at tick 1. Rows reset_loop_margin
+       (at least 45 deg), reset_loop_settling (at most 0.01 % of the step at tick 6) and
+       reset_loop_overshoot (at most 1 %), both modes, every corner.
+     - reset_loop at tt, ss_cold, ss_hot and ff_hot in both modes, schematic: least margin
+       80.5 deg (ss_cold, fast, 29 MHz), worst error at tick 6 0.0006 %, overshoot under
+       0.002 %. A copy of the OTA with its nulling device narrowed from 16 to 4 um reads -14 deg
+       at 140 MHz (tt, fast).
+   * - The ota bench drove the OTA input from an ideal source, so the summing node lacked the OTA's
+       own input gate (0.56 pF of gate area) and the crossover was expected to read about 20 %
+       high.
+     - minor
+     - The loop is broken at the OTA gate by Tian's double injection, with every core switch in
+       the amplify state of period 1 around it. The bench prints ota.feedback_factor on the
+       capacitive plateau at 100 kHz, held by the feedback_factor row (at least 0.37 at ff_hot).
+     - ota at tt, fast, schematic: the gate loads the summing node with 0.07 to 0.15 pF only,
+       because the tail, which also carries the pair's well, follows it. The old break reads the
+       crossover 6 % high (14.82 against 13.95 MHz). Feedback factor 0.453 at ff_hot, fast mode.
+   * - The ripple rows count whole codes, so a shift of 1 LSB or less says nothing about the
+       margin left.
+     - minor
+     - ripple.py also prints residue_disturbance_lsb, the largest difference of the stored residue
+       at tick 6 of periods 1 to 7 between the rippled and the clean run, divided by 2^k and
+       referred to the input. It is a datasheet figure, with no row.
+     - tests/test_ripple.py; ripple at tt, schematic: 0.27 LSB (conversion 1, period 2), with a
+       code shift of 1 LSB.
