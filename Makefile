@@ -6,7 +6,7 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl convert test unit signoff technique clean
+.PHONY: all netlists rtl convert test unit signoff technique clean layout lvs-netlist png offset-run crossings
 
 all: netlists rtl
 
@@ -17,6 +17,36 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# DRAWN CORE
+# The layout script writes build/layout/core.mag (with its subcells) and core.gds.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CORE_LEAVES := ota cap_array tgate nswitch tswitch
+
+layout: build/layout/core.gds
+
+png: layout/core.png
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && CORE_PASS=1 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > pass1.log 2>&1 || { tail -30 pass1.log; exit 1; }
+	@grep -q '^tracks counted' build/layout/pass1.log || { tail -30 build/layout/pass1.log; exit 1; }
+	cd build/layout && rm -rf devices && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 || { tail -30 core.log; exit 1; }
+	@grep -q '^core written' build/layout/core.log || { tail -30 build/layout/core.log; exit 1; }
+
+# Picture of the drawn core, committed beside the script
+layout/core.png: build/layout/core.gds layout/core_png.py
+	klayout -zz -r layout/core_png.py
+
+# Schematic netlist of the core for LVS: the leaf netlists as subcircuits, then spice/core.spice.
+lvs-netlist: build/core/core.spice
+
+build/core/core.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
+	@mkdir -p build/core
+	{ echo '* core: leaf netlists from xschem and spice/core.spice, for LVS'; \
+	  for leaf in $(CORE_LEAVES); do \
+	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' build/xschem/$$leaf.spice; \
+	  done; cat spice/core.spice; } > $@
 
 # CONTROLLER FOR D_COSIM
 rtl: build/rtl/controller.vvp
@@ -43,6 +73,14 @@ test: all unit signoff
 technique: all
 	$(SIM) convert --corner tt --at threshold_shift=0.05
 	$(SIM) convert --corner tt --at threshold_shift=-0.05
+
+# RUNS OUTSIDE CI
+# These configurations sit outside signoff/, so CI never runs them.
+offset-run: all
+	signoff run runs/offset.toml -j 3 --out build/runs/offset
+
+crossings: all
+	signoff run runs/crossings.toml -j 3 --out build/runs/crossings
 
 clean:
 	rm -rf build
