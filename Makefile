@@ -8,7 +8,7 @@ export TMPDIR := /tmp
 
 .PHONY: all netlists rtl convert test unit signoff technique clean layout lvs-netlist png offset-run crossings
 
-all: netlists rtl
+all: netlists rtl layout lvs-netlist
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -63,8 +63,10 @@ convert: all
 unit:
 	@set -e; for test in tests/test_*.py; do echo "== $$test"; python3 $$test; done
 
+# Every configuration in signoff/ is run, each to its own verdict; a failed one stops the target.
 signoff: all
-	signoff run $(CONFIG)
+	@set -e; for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
+	  echo "== signoff run $$config"; signoff run $$config; done
 
 test: all unit signoff
 	@echo "== signoff/pending"; cat signoff/pending
