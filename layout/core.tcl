@@ -1,13 +1,9 @@
-# semper-cycle core layout: OTA, doubler capacitor array and switches, drawn with the kit's device generators.
-# Run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/core.tcl
-# Writes core.mag (with its subcells) and core.gds in the current folder. All coordinates are in um.
-
 drc off
 snap internal
 set ::here [pwd]
 file mkdir devices
 
-# ---------------------------------------------------------------- basic drawing
+# BASIC DRAWING
 proc q {v} { return [expr {round($v * 200.0) / 200.0}] }
 proc r {layer x1 y1 x2 y2} {
     set a [q [expr {min($x1,$x2)}]]; set b [q [expr {min($y1,$y2)}]]
@@ -15,22 +11,27 @@ proc r {layer x1 y1 x2 y2} {
     box values ${a}um ${b}um ${c}um ${d}um
     paint $layer
 }
-# square via of the given layer centred at x y, with its metal pads
+
+# vias with their pads
 proc via1 {x y} { r m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
                   r m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
                   r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}] }
+
 proc via2 {x y} { r m2 [expr {$x-0.185}] [expr {$y-0.185}] [expr {$x+0.185}] [expr {$y+0.185}]
                   r m3 [expr {$x-0.17}] [expr {$y-0.17}] [expr {$x+0.17}] [expr {$y+0.17}]
                   r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}] }
+
 proc via3 {x y {p 0.2}} { r m3 [expr {$x-$p}] [expr {$y-$p}] [expr {$x+$p}] [expr {$y+$p}]
                   r m4 [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
                   r via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+
 proc via4 {x y} { r m4 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
                   r m5 [expr {$x-0.8}] [expr {$y-0.8}] [expr {$x+0.8}] [expr {$y+0.8}]
                   r via4 [expr {$x-0.59}] [expr {$y-0.59}] [expr {$x+0.59}] [expr {$y+0.59}] }
+
 proc via12 {x y} { via1 $x $y; via2 $x $y }
 proc via23 {x y} { via2 $x $y; via3 $x $y }
-# wires: horizontal or vertical, centred on a line, of width w
+# wires centred on a line
 proc hw {layer x1 x2 y w} { r $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
 proc vw {layer x y1 y2 w} { r $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
 proc lbl {name layer x y} {
@@ -39,7 +40,7 @@ proc lbl {name layer x y} {
     port make
 }
 
-# horizontal tap strip (kind p or n) from x1 to x2 centred at y, with li and metal1 over it
+# horizontal tap strip
 proc tap {kind x1 x2 y {metal 1}} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     r $d $x1 [expr {$y-0.205}] $x2 [expr {$y+0.205}]
@@ -51,12 +52,11 @@ proc tap {kind x1 x2 y {metal 1}} {
     }
 }
 
-# ---------------------------------------------------------------- devices
-# place a generated device with its origin at ox oy; returns a dict:
-#   sd   = list of {x ylo yhi} for the source/drain strips (left to right)
-#   gt   = list of {x y} for the gate contacts, gb = those below the diffusion
-#   top, bot = diffusion extent, l = left edge, rt = right edge
+# DEVICES
+# Strip and gate-contact positions are read back from the saved generator cell, so that wiring can follow
+# them whatever the kit draws.
 array set ::devgeo {}
+
 proc devgeo {def} {
     if {[info exists ::devgeo($def)]} { return $::devgeo($def) }
     set parent [cellname list self]
@@ -83,6 +83,7 @@ proc devgeo {def} {
     set ::devgeo($def) [list $sd [lsort -real -index 0 $gt] [lsort -real -index 0 $gb] [expr {$lo-0.06}] [expr {$hi+0.06}]]
     return $::devgeo($def)
 }
+
 proc dev {inst type params ox oy} {
     box values 0 0 0 0
     magic::gencell sky130::$type $inst {*}$params guard 0
@@ -105,7 +106,8 @@ proc dev {inst type params ox oy} {
     dict set d rt [expr {[lindex $sd end 0]+$ox+0.115}]
     return $d
 }
-# offsets that put a device's diffusion top (or bottom) at y
+
+# placement by diffusion edge
 proc devdef {inst type params} {
     box values 0 0 0 0
     magic::gencell sky130::$type tmp_$inst {*}$params guard 0
@@ -115,15 +117,18 @@ proc devdef {inst type params} {
     select clear
     return [devgeo $def]
 }
+
 proc place_top {inst type params ox ytop} {
     set g [devdef $inst $type $params]
     return [dev $inst $type $params $ox [expr {$ytop - [lindex $g 4]}]]
 }
+
 proc place_bot {inst type params ox ybot} {
     set g [devdef $inst $type $params]
     return [dev $inst $type $params $ox [expr {$ybot - [lindex $g 3]}]]
 }
-# metal1 bar over a row of gate contacts; returns its y
+
+# gate contact bar
 proc gatebar {d which} {
     set gs [dict get $d $which]
     set x1 [expr {[lindex $gs 0 0]-0.145}]; set x2 [expr {[lindex $gs end 0]+0.145}]
@@ -131,7 +136,8 @@ proc gatebar {d which} {
     hw m1 $x1 $x2 $y 0.23
     return $y
 }
-# metal2 bar joining strips idx (list of indices) at height y with via1s; bar spans x1..x2
+
+# metal2 bar over chosen strips
 proc sdbar {d idx y {x1 ""} {x2 ""}} {
     set sd [dict get $d sd]
     set xs {}
@@ -140,16 +146,15 @@ proc sdbar {d idx y {x1 ""} {x2 ""}} {
     if {$x2 eq ""} { set x2 [expr {[lindex $xs end]+0.16}] }
     hw m2 $x1 $x2 $y 0.37
 }
+
 proc sdx {d i} { return [lindex [dict get $d sd] $i 0] }
-# extend strip i in metal1 to y
 proc sdext {d i y} {
     set s [lindex [dict get $d sd] $i]
     vw m1 [lindex $s 0] [lindex $s 1] $y 0.23
 }
 
-# ---------------------------------------------------------------- switch cells
-# An inverter column: pMOS (bottom of diffusion at pbot) over nMOS (top at ntop), gates joined in metal1,
-# drains (right strips) joined in metal2; sources to the rails. Returns {gate_x drain_x}.
+# SWITCH CELLS
+# inverter column, pMOS over nMOS
 proc inverter {name x pw nw pbot ntop yvdd yvss} {
     set p [place_bot ${name}p sky130_fd_pr__pfet_01v8 [list w $pw l 0.15 nf 1 topc 0 botc 1] $x $pbot]
     set n [place_top ${name}n sky130_fd_pr__nfet_01v8 [list w $nw l 0.15 nf 1 topc 1 botc 0] $x $ntop]
@@ -164,14 +169,13 @@ proc inverter {name x pw nw pbot ntop yvdd yvss} {
     return [list $gx $dx]
 }
 
-# via1 just left of a gate connector at gx (clear of the drain metal2 on its right), joined to it in metal1
+# gate via, kept left of the drain metal2
 proc gvia1 {gx y {off 0.25}} {
     via1 [expr {$gx - $off}] $y
     hw m1 [expr {$gx - $off - 0.13}] $gx $y 0.32
 }
 
-# tgate (kind tgate) or nswitch (kind nswitch): ports a b en vdd vss.
-# a and b are metal3 verticals at the right; en a metal3 pad at the left; vdd and vss metal1 rails.
+# transmission gate or nMOS switch
 proc switch_cell {name kind} {
     load $name -silent
     set ntop 7.5; set L0 8.5; set L1 9.25; set L2 10.0; set L3 10.75; set L4 11.5; set pbot 12.35
@@ -183,29 +187,32 @@ proc switch_cell {name kind} {
     }
     lassign [inverter i1 1.6 2 1 $pbot $ntop $yvdd $yvss] g1 d1
     lassign [inverter i2 3.1 4 2 $pbot $ntop $yvdd $yvss] g2 d2
-    # en_b: inverter 1 drain to inverter 2 gate (metal2)
+
+    # en_b
     hw m2 $d1 [expr {$g2-0.25}] $L1 0.26; gvia1 $g2 $L1
     if {$kind eq "tgate"} {
         lassign [inverter i3 4.6 8 4 $pbot $ntop $yvdd $yvss] g3 d3
         lassign [inverter i4 6.1 8 4 $pbot $ntop $yvdd $yvss] g4 d4
-        # en_b to inverter 3 gate (metal3), en_mid to inverter 4 gate
+        # en_b and en_mid
         via2 $d1 $L2; hw m3 $d1 [expr {$g3-0.3}] $L2 0.34; via2 [expr {$g3-0.3}] $L2; gvia1 $g3 $L2 0.3
         hw m2 $d3 [expr {$g4-0.25}] $L3 0.26; gvia1 $g4 $L3
     }
-    # switch nMOS: a on strips 0 2, b on strip 1
+
+    # switch nMOS
     set m1 [place_top m1 sky130_fd_pr__nfet_01v8_lvt [list w $nw1 l 0.15 nf 2] $xm $ntop]
     set ytb [gatebar $m1 gt]; set ybb [gatebar $m1 gb]
     set xs [expr {[sdx $m1 0] - 0.45}]
     hw m1 [expr {$xs - 0.145}] [lindex [dict get $m1 gt] 0 0] $ytb 0.23
     hw m1 [expr {$xs - 0.145}] [lindex [dict get $m1 gb] 0 0] $ybb 0.23
     vw m1 $xs [expr {$ybb - 0.115}] $L0 0.29
-    # en_n: inverter 2 drain to the switch gate (metal3)
+
+    # en_n
     via2 $d2 $L0; hw m3 $d2 $xs $L0 0.34; via2 $xs $L0; via1 $xs $L0
     set nb [dict get $m1 bot]
     if {$kind eq "tgate"} {
         set m2 [place_bot m2 sky130_fd_pr__pfet_01v8_lvt [list w 10 l 0.35 nf 4 topc 0 botc 1] $xm $pbot]
         set ygp [gatebar $m2 gb]
-        # en_p: inverter 4 drain to the pMOS gate
+        # en_p
         set xg [lindex [dict get $m2 gb] 0 0]
         hw m2 $d4 $xg $L4 0.26; via1 $xg $L4; vw m1 $xg $L4 $ygp 0.29
         set xa [expr {[sdx $m2 4] + 0.7}]
@@ -226,22 +233,24 @@ proc switch_cell {name kind} {
     via2 $xa $ya1; via2 $xb $yb1
     vw m3 $xa $ya1 $top 0.34
     vw m3 $xb $yb1 $top 0.34
-    # en: metal1 from inverter 1 gate to a metal3 pad at the left
+
+    # en pad
     hw m1 0.45 $g1 $L1 0.29
     via1 0.5 $L1; via2 0.5 $L1
     vw m3 0.5 $L1 $L3 0.34
+
     # rails and taps
     set w [expr {$xb + 0.6}]
     if {$kind eq "nswitch"} {
-        # the switch sits in an isolated p-well (the port well): deep n-well inside an n-well ring that joins
-        # the pMOS well above. It runs on across the right edge into the mirrored neighbour, which shares it.
+        # The deep n-well runs on across the right edge, because the mirrored neighbour shares the
+        # isolated p-well.
         set dl [expr {[sdx $m1 0] - 0.145 - 0.34 - 1.03}]
         set db [expr {$nb - 0.34 - 1.03}]; set dt [expr {$ntop + 0.34 + 1.03}]
         r dnwell $dl $db $w $dt
         r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] [expr {$dl + 1.03}] [expr {$L4 + 0.3}]
         r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] $w [expr {$db + 1.03}]
         r nwell [expr {$dl - 0.4}] [expr {$dt - 1.03}] $w [expr {$L4 + 0.3}]
-        # tap of the isolated well, with a metal1 pad under the b bar (joined to b where b is the well's net)
+        # isolated well tap under the b bar
         vtap p $xb $nb $ntop
         r mcon [expr {$xb - 0.085}] [expr {$yb1 - 0.085}] [expr {$xb + 0.085}] [expr {$yb1 + 0.085}]
         r m1 [expr {$xb - 0.13}] [expr {$yb1 - 0.16}] [expr {$xb + 0.13}] [expr {$yb1 + 0.16}]
@@ -258,20 +267,7 @@ proc switch_cell {name kind} {
     return [list $w [expr {$yvdd + 0.45}] $xa $xb]
 }
 
-proc cell_drc {name} {
-    load $name
-    select top cell
-    drc on
-    drc style drc(full)
-    drc check
-    drc catchup
-    set n [drc list count total]
-    puts "DRC $name: $n"
-    if {$n > 0} { foreach {why boxes} [drc listall why] { puts "  $why : [lrange $boxes 0 3]" } }
-    drc off
-}
-
-# T-switch: a -M1- mid -M2- b, mid -M7- ref while open. Ports a b ref (metal3 verticals down to y 0), en, vdd, vss.
+# T-switch
 proc tswitch_cell {name} {
     load $name -silent
     set ntop 7.5; set L0 8.5; set L1 9.25; set L2 10.0; set L3 10.75; set L4 11.5; set pbot 12.35
@@ -280,32 +276,36 @@ proc tswitch_cell {name} {
     lassign [inverter i2 3.1 4 2 $pbot $ntop $yvdd $yvss] g2 d2
     hw m2 $d1 [expr {$g2-0.25}] $L1 0.26; gvia1 $g2 $L1
     set xm 5.2
-    # M1 on the substrate; M2 and M7 in an isolated p-well on ref
+
+    # M2 and M7 sit in an isolated p-well on ref, M1 on the substrate.
     set m1 [place_top m1 sky130_fd_pr__nfet_01v8_lvt {w 6 l 0.15 nf 1 topc 1 botc 0} $xm $ntop]
     set m2 [place_top m2 sky130_fd_pr__nfet_01v8_lvt {w 6 l 0.15 nf 1 topc 1 botc 0} [expr {$xm+2.9}] $ntop]
     set m7 [place_top m7 sky130_fd_pr__nfet_01v8_lvt {w 1 l 0.15 nf 1 topc 1 botc 0} [expr {$xm+4.4}] $ntop]
     set gm1 [lindex [dict get $m1 gt] 0]; set gm2 [lindex [dict get $m2 gt] 0]; set gm7 [lindex [dict get $m7 gt] 0]
-    # gates: M1 and M2 on en_n, M7 on en_b
+
+    # gates
     hw m1 [lindex $gm1 0] [lindex $gm2 0] [lindex $gm1 1] 0.23
     via2 $d2 $L0; hw m3 $d2 [expr {[lindex $gm1 0]-0.3}] $L0 0.34; via2 [expr {[lindex $gm1 0]-0.3}] $L0
     gvia1 [lindex $gm1 0] $L0 0.3; vw m1 [lindex $gm1 0] [lindex $gm1 1] $L0 0.29
     via2 $d1 $L2; hw m3 $d1 [expr {[lindex $gm7 0]-0.3}] $L2 0.34; via2 [expr {[lindex $gm7 0]-0.3}] $L2
     gvia1 [lindex $gm7 0] $L2 0.3; vw m1 [lindex $gm7 0] [lindex $gm7 1] $L2 0.29
+
     # mid bar
     set ymid [expr {$ntop - 0.25}]
     via1 [sdx $m1 1] $ymid; via1 [sdx $m2 0] $ymid; via1 [sdx $m7 0] $ymid
     hw m2 [expr {[sdx $m1 1]-0.16}] [expr {[sdx $m7 0]+0.16}] $ymid 0.37
-    # a, ref down to the bottom edge in metal3
+
+    # ports
     set ya [expr {$ntop - 1.5}]; set yb [expr {$ntop - 2.3}]; set yr [expr {$ntop - 0.75}]
     set xa [sdx $m1 0]; set xb [sdx $m2 1]; set xr [sdx $m7 1]
     via12 $xa $ya; vw m3 $xa 0 $ya 0.34
-    # b (sum) leaves upwards in metal4, over the cell, for the summing strap above
     via12 $xb $yb; via3 $xb $yb 0.25; vw m4 $xb $yb [expr {$yvdd + 0.45}] 0.4
     via12 $xr $yr; vw m3 $xr 0 $yr 0.34
     hw m1 0.45 $g1 $L1 0.29
     via1 0.5 $L1; via2 0.5 $L1
     vw m3 0.5 $L1 $L3 0.34
-    # isolated p-well: tap beside M7, joined to ref in metal1; deep n-well in an n-well ring
+
+    # isolated p-well
     set xt [expr {[sdx $m7 1] + 0.145 + 0.3 + 0.205}]
     vtap p $xt [dict get $m2 bot] $ntop
     r mcon [expr {$xt - 0.085}] [expr {$ntop - 0.385}] [expr {$xt + 0.085}] [expr {$ntop - 0.215}]
@@ -331,19 +331,28 @@ proc tswitch_cell {name} {
     return [list $w [expr {$yvdd + 0.45}] $xa $xb $xr]
 }
 
-# ---------------------------------------------------------------- top level
-# Floorplan, from the bottom: the OTA's tall row (gates up); channel GO; the row SB of the switches on sum,
-# ta and tb with the input pair and the OTA's small devices (gates down); the shielded summing strap; the
-# capacitor array (2 x 4 in a grid of grounded metal4 shields, top plates strapped in metal5); channel G;
-# two rows of transmission gates. Channels have metal3 tracks and metal4 stubs; each has a lower half for
-# the stubs from below and an upper half for those from above, joined by metal4 risers at the right.
+# TOP LEVEL
+# The rows run upwards as the OTA's tall row, channel GO, row SB (switches on sum, ta and tb, the input
+# pair and the small OTA devices), the summing strap, the array, channel G and two rows of transmission
+# gates. Channels carry metal3 tracks fed by metal4 stubs.
 set ::stubs {}
+
 proc stub {chan half net x y} { lappend ::stubs [list $chan $half $net $x $y] }
+# first x clear of the stubs so far
+proc free_x {x0 offs step} {
+    for {set x $x0} {1} {set x [expr {$x + $step}]} {
+        set ok 1
+        foreach s $::stubs {
+            foreach o $offs { if {abs([lindex $s 3] - $x - $o) < 0.85} { set ok 0 } }
+        }
+        if {$ok} { return $x }
+    }
+}
+
 proc stack14 {x y} { via1 $x $y; via2 $x $y; via3 $x $y 0.25 }
 proc stack24 {x y} { via2 $x $y; via3 $x $y 0.25 }
 
-# OTA device. flip 0: gates on top, tap rail below; flip 1: gates below, rail above. Stubs go to channel
-# GO (down when flipped, up otherwise); the net sum goes up to the summing strap instead.
+# OTA device, bars and gate next to channel GO
 proc odev {inst type w l nf x gnet enet onet flip yref yrail} {
     if {$flip} {
         set d [place_top $inst $type [list w $w l $l nf $nf topc 0 botc 1] $x $yref]
@@ -359,7 +368,7 @@ proc odev {inst type w l nf x gnet enet onet flip yref yrail} {
     if {$flip} {
         set ye [expr {$db + 0.3}]; set yo [expr {$db + max(0.9, min(1.4, $w - 0.3))}]
     } else {
-        set ye [expr {$db + 0.3}]; set yo [expr {$db + max(0.9, min(1.4, $w - 0.3))}]
+        set ye [expr {$dt - 0.3}]; set yo [expr {$dt - max(0.9, min(1.4, $w - 0.3))}]
     }
     foreach {net idx yy side} [list $enet $ev $ye -1 $onet $od $yo 1] {
         if {$net eq "RAIL"} {
@@ -384,6 +393,7 @@ proc odev {inst type w l nf x gnet enet onet flip yref yrail} {
     }
     return $d
 }
+
 proc vtap {kind x y1 y2} {
     if {$kind eq "p"} { set d psd; set c psc } else { set d nsd; set c nsc }
     r $d [expr {$x-0.205}] $y1 [expr {$x+0.205}] $y2
@@ -392,8 +402,8 @@ proc vtap {kind x y1 y2} {
         r $c [expr {$x-0.085}] $y [expr {$x+0.085}] [expr {$y+0.17}]
     }
 }
-# an island of OTA devices on one tap rail. flip 0: y0 is the bottom (rail) and devices rise from it;
-# flip 1: y0 is the top (rail) and devices hang from it. Returns {x_end y_far}.
+
+# OTA devices on one tap rail
 proc island {x0 y0 kind railnet flip devs} {
     set x [expr {$x0 + 2.0}]
     set far $y0
@@ -404,7 +414,6 @@ proc island {x0 y0 kind railnet flip devs} {
         set g [devdef $inst $type [list w $w l $l nf $nf topc [expr {!$flip}] botc $flip]]
         set sd [lindex $g 0]
         set half [expr {([lindex $sd end 0] - [lindex $sd 0 0]) / 2.0}]
-        # gap between outer strips: room for a stub on each side, or only for the previous one's
         if {!$first} { set x [expr {$x + (($prevtall || $enet ne "RAIL") ? 1.9 : 1.15)}] }
         set first 0
         set x [expr {$x + $half}]
@@ -422,7 +431,8 @@ proc island {x0 y0 kind railnet flip devs} {
     tap $tk $x0 $x1 $yrail
     stack14 [expr {$x0 + 0.5}] $yrail
     stub GO [expr {$flip ? "hi" : "lo"}] $railnet [expr {$x0 + 0.5}] $yrail
-    # second tap beyond the gate contacts, for the latch-up distance
+
+    # second tap for the latch-up distance
     if {$flip} { set yt [expr {$far - 0.55}]; set yfar [expr {$yt - 0.4}] } else { set yt [expr {$far + 0.55}]; set yfar [expr {$yt + 0.4}] }
     tap $tk $x0 $x1 $yt 0
     if {$kind eq "p"} { r nwell [expr {$x0 - 0.3}] [expr {min($y0, $yfar) - 0.2}] [expr {$x1 + 0.3}] [expr {max($y0, $yfar) + 0.2}] }
@@ -438,6 +448,7 @@ proc mim {inst w x y {orient 0}} {
     identify $inst
     select clear
 }
+
 proc place_cell {cell inst x y {orient 0}} {
     box values 0 0 0 0
     getcell $cell $orient child 0 0 parent [q $x]um [q $y]um
@@ -445,48 +456,8 @@ proc place_cell {cell inst x y {orient 0}} {
     select clear
 }
 
-# channel: assigns tracks to the nets of its stubs, draws stubs, tracks and risers. Returns a dict.
-proc channel {chan y0 xr} {
-    set lo {}; set hi {}
-    foreach s $::stubs {
-        lassign $s c half net
-        if {$c ne $chan} continue
-        if {$half eq "lo"} { if {[lsearch $lo $net] < 0} { lappend lo $net } } else { if {[lsearch $hi $net] < 0} { lappend hi $net } }
-    }
-    set y [expr {$y0 + 0.5}]
-    set ylo [dict create]; set yhi [dict create]
-    foreach n $lo { dict set ylo $n $y; set y [expr {$y + 0.7}] }
-    foreach n $hi { dict set yhi $n $y; set y [expr {$y + 0.7}] }
-    set top [expr {$y + 0.3}]
-    set xmin [dict create]; set xmax [dict create]
-    foreach s $::stubs {
-        lassign $s c half net sx sy
-        if {$c ne $chan} continue
-        set ty [dict get [expr {$half eq "lo" ? $ylo : $yhi}] $net]
-        vw m4 $sx $sy $ty 0.4
-        via3 $sx $ty
-        set k $half/$net
-        if {![dict exists $xmin $k] || $sx < [dict get $xmin $k]} { dict set xmin $k $sx }
-        if {![dict exists $xmax $k] || $sx > [dict get $xmax $k]} { dict set xmax $k $sx }
-    }
-    foreach n $lo {
-        if {[dict exists $yhi $n]} {
-            vw m4 $xr [expr {[dict get $ylo $n] - 0.2}] [expr {[dict get $yhi $n] + 0.2}] 0.4
-            via3 $xr [dict get $ylo $n]; via3 $xr [dict get $yhi $n]
-            foreach h {lo hi} { dict set xmax $h/$n [expr {max([dict get $xmax $h/$n], $xr)}] }
-            set xr [expr {$xr + 0.8}]
-        }
-    }
-    foreach h {lo hi} {
-        dict for {n ty} [expr {$h eq "lo" ? $ylo : $yhi}] {
-            set x1 [dict get $xmin $h/$n]; set x2 [dict get $xmax $h/$n]
-            hw m3 [expr {$x1 - 0.2}] [expr {max($x2 + 0.2, $x1 + 1.0)}] $ty 0.4
-        }
-    }
-    return [dict create top $top ylo $ylo yhi $yhi xmin $xmin xmax $xmax xr $xr]
-}
-# one-track-per-net channel: a stub from below (lo) and one from above (hi) at nearly the same x force the
-# lower one's track below the upper one's; tracks are ordered to meet every such constraint.
+# One track a net. Where a stub from below and one from above nearly share an x, the lower one's track
+# must lie below the upper one's, and the tracks are ordered to meet every such pair.
 proc channel1 {chan y0} {
     set nets {}; set los {}; set his {}
     foreach s $::stubs {
@@ -500,13 +471,13 @@ proc channel1 {chan y0} {
     foreach a $los {
         foreach b $his {
             if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < 0.75} {
-                # net a must lie below net b
                 set l [dict get $below [lindex $b 0]]
                 if {[lsearch $l [lindex $a 0]] < 0} { dict lappend below [lindex $b 0] [lindex $a 0] }
             }
         }
     }
-    # order: repeatedly take a net whose required lower nets are placed; prefer nets with only lower stubs
+
+    # track order
     set rank [dict create]
     foreach n $nets {
         set lo 0; set hi 0
@@ -526,7 +497,8 @@ proc channel1 {chan y0} {
         if {$best eq ""} { error "channel $chan: the stubs' order has a cycle" }
         lappend order $best
     }
-    # x extent of each net's track
+
+    # track extents
     set xmin [dict create]; set xmax [dict create]
     foreach s $::stubs {
         lassign $s c half net sx sy
@@ -535,7 +507,8 @@ proc channel1 {chan y0} {
         if {![dict exists $xmax $net] || $sx > [dict get $xmax $net]} { dict set xmax $net $sx }
     }
     foreach n $nets { dict set xmax $n [expr {max([dict get $xmax $n], [dict get $xmin $n] + 0.8)}] }
-    # tracks: nets whose extents do not meet share a track (left-edge packing), above the nets they must clear
+
+    # left-edge packing
     set tracks {}; set tk [dict create]
     foreach n $order {
         set lo 0
@@ -567,11 +540,6 @@ proc channel1 {chan y0} {
     set ::ntracks($chan) [llength $tracks]
     return [dict create top $top yt $yt xmin $xmin xmax $xmax]
 }
-# a track's y for a net, in either half (the upper half first)
-proc track {ch net} {
-    if {[dict exists [dict get $ch yhi] $net]} { return [list hi [dict get [dict get $ch yhi] $net]] }
-    return [list lo [dict get [dict get $ch ylo] $net]]
-}
 
 proc build_core {} {
     lassign [switch_cell tgate tgate] tgw tgh tgxa tgxb
@@ -580,7 +548,8 @@ proc build_core {} {
     load core -silent
     set P sky130_fd_pr__pfet_01v8_lvt; set N sky130_fd_pr__nfet_01v8_lvt
     set H 23.4
-    # ---------------- OTA, tall row (gates up)
+
+    # OTA TALL ROW
     lassign [island 0 0 p vdd 0 [list \
         [list m7a $P 30 2 4 vbp RAIL cascode] [list m7b $P 30 2 4 vbp RAIL cascode] \
         [list m7c $P 30 2 4 vbp RAIL cascode] [list m7d $P 30 2 4 vbp RAIL cascode] \
@@ -590,59 +559,75 @@ proc build_core {} {
         [list m11 $P 5 2 2 vbp RAIL nulling_gate] [list m9 $P 2.5 4 1 cascode_bias RAIL cascode_bias] ]] x1 yt1
     lassign [island [expr {$x1 + 1.5}] 0 n vss 0 [list [list m6 $N 30 1.5 2 stage1 RAIL vout]]] xtall yt2
     set ygo [expr {max($yt1, $yt2) + 0.4}]
-    # tracks of the channels: counted by a first pass of this script (tracks.txt), else a generous guess
+
+    # The Miller capacitor lies over the tall row. The row's bars and gates sit at its top edge, so only
+    # metal1 and metal2 run under the capacitor.
+    set xm1 [free_x 12.3 {-4.0 9.92} 0.3]
+    set ym1 14.2
+    mim xC1 18.5 $xm1 $ym1
+    vw m4 [expr {$xm1 + 9.92}] [expr {$ym1 + 9.0}] [expr {$ym1 + 10.0}] 0.4
+    stub GO lo zero [expr {$xm1 - 4.0}] [expr {$ym1 + 8.0}]
+    stub GO lo vout [expr {$xm1 + 9.92}] [expr {$ym1 + 9.0}]
+
+    # channel tracks, counted by the first pass
     set ngo 15; set ngr 17
     if {[file exists tracks.txt]} { set f [open tracks.txt]; lassign [read $f] ngo ngr; close $f }
     set ysb [expr {$ygo + 0.5 + $ngo * 0.7 + 0.8}]
     set Hsb 18.6
     set ::ystrap [expr {$ysb + $Hsb + 0.9}]
     set yc0 [expr {$::ystrap + 11.2}]; set yc1 [expr {$yc0 + 17.3}]
-    # ---------------- array geometry in x
-    set xtbj 1.2
-    set ringL 3.8
-    set xc0 [expr {$ringL + 11.3}]
-    # the left two columns are mirrored, so that plates, not bottom-plate strips, face the centre gap,
-    # which is wider: it carries the metal5 links of ta and tb between the rows
-    set xc [list $xc0 [expr {$xc0 + 18.7}] [expr {$xc0 + 43.0}] [expr {$xc0 + 61.7}]]
-    set g0 [expr {$xc0 + 18.7 + 9.41}]
-    set ringR [expr {[lindex $xc 3] + 11.3}]
-    set xtaj [expr {$ringR + 2.6}]
-    # ---------------- SB row: b_top b_sum rst | pair | a_sum a_top | small OTA devices
-    # b_sum and a_top are mirrored, so that the switches of each group face each other and share one
-    # isolated p-well on vmid
+
+    # ROW SB
+    # b_sum and a_top are mirrored, so each group of two shares one isolated p-well on vmid.
     set xb_top 3.3
     set xb_sum [expr {$xb_top + $nsw}]
     set xrst [expr {$xb_sum + $nsw}]
     set xrst_end [expr {$xrst + $tsw}]
-    set xa_top [expr {$xtaj - 1.0 - $nsw}]
-    set xa_sum [expr {$xa_top - $nsw}]
-    place_cell nswitch xswitch_b_top $xb_top $ysb
-    place_cell nswitch xswitch_b_sum [expr {$xb_sum + $nsw}] $ysb h
-    place_cell tswitch xswitch_rst $xrst $ysb
-    place_cell nswitch xswitch_a_sum $xa_sum $ysb
-    place_cell nswitch xswitch_a_top [expr {$xa_top + $nsw}] $ysb h
-    # port positions: normal cells x0 + c, mirrored x0 + w - c
-    set pa(b_top) [expr {$xb_top + $nsxa}];         set pb(b_top) [expr {$xb_top + $nsxb}]
-    set pa(b_sum) [expr {$xb_sum + $nsw - $nsxa}];  set pb(b_sum) [expr {$xb_sum + $nsw - $nsxb}]
-    set pa(a_sum) [expr {$xa_sum + $nsxa}];         set pb(a_sum) [expr {$xa_sum + $nsxb}]
-    set pa(a_top) [expr {$xa_top + $nsw - $nsxa}];  set pb(a_top) [expr {$xa_top + $nsw - $nsxb}]
-    # the vmid switches' b bars join their well taps
-    foreach c {b_top a_top} { via1 $pb($c) [expr {$ysb + 6.9}] }
     set ytopd [expr {$ysb + 18.2}]
     lassign [island [expr {$xrst_end + 4.4}] $ytopd p tail 1 [list \
         [list m1a $P 15 1.5 1 sum RAIL mirror] [list m2a $P 15 1.5 1 vmid RAIL stage1] \
         [list m2b $P 15 1.5 1 vmid RAIL stage1] [list m1b $P 15 1.5 1 sum RAIL mirror] \
         [list m2c $P 15 1.5 1 vmid RAIL stage1] [list m1c $P 15 1.5 1 sum RAIL mirror] \
         [list m1d $P 15 1.5 1 sum RAIL mirror] [list m2d $P 15 1.5 1 vmid RAIL stage1] ]] xpair ypf
-    puts "SB: pair ends $xpair, a_sum at $xa_sum"
-    if {$xpair + 0.1 + 4.5 > $xa_sum + 4.3} { error "pair island too close to a_sum's deep n-well: $xpair against $xa_sum" }
-    lassign [island [expr {$xtaj + 1.6}] $ytopd n vss 1 [list \
+
+    # small devices, in the gap the pair's n-well must keep from a deep n-well
+    lassign [island [expr {$xpair + 0.6}] $ytopd n vss 1 [list \
         [list m3 $N 6 1.5 1 mirror RAIL mirror] [list m4 $N 6 1.5 1 mirror RAIL stage1] \
         [list m10 sky130_fd_pr__nfet_01v8 2 2 1 vbn RAIL cascode_bias] \
         [list m12 $N 4 1 1 nulling_gate replica nulling_gate] [list m13 $N 1.2 1.5 1 replica RAIL replica] \
         [list m14 $N 16 1 1 nulling_gate stage1 zero] ]] xn ynf
-    set xsb_end $xn
-    # switch ports in SB: ta/tb on metal3 verticals (joined at cell y 12), vmid down to GO, sum up to the strap
+    set xa_sum [expr {$xn + 1.6}]
+    set xa_top [expr {$xa_sum + $nsw}]
+    set xtaj [expr {$xa_top + $nsw + 1.0}]
+    set xsb_end $xtaj
+    puts "SB: pair ends $xpair, small devices end $xn, a_sum at $xa_sum"
+    if {$xpair + 0.1 + 4.5 > $xa_sum + 4.3} { error "pair island too close to a_sum's deep n-well: $xpair against $xa_sum" }
+    place_cell nswitch xswitch_b_top $xb_top $ysb
+    place_cell nswitch xswitch_b_sum [expr {$xb_sum + $nsw}] $ysb h
+    place_cell tswitch xswitch_rst $xrst $ysb
+    place_cell nswitch xswitch_a_sum $xa_sum $ysb
+    place_cell nswitch xswitch_a_top [expr {$xa_top + $nsw}] $ysb h
+
+    # port positions
+    set pa(b_top) [expr {$xb_top + $nsxa}];         set pb(b_top) [expr {$xb_top + $nsxb}]
+    set pa(b_sum) [expr {$xb_sum + $nsw - $nsxa}];  set pb(b_sum) [expr {$xb_sum + $nsw - $nsxb}]
+    set pa(a_sum) [expr {$xa_sum + $nsxa}];         set pb(a_sum) [expr {$xa_sum + $nsxb}]
+    set pa(a_top) [expr {$xa_top + $nsw - $nsxa}];  set pb(a_top) [expr {$xa_top + $nsw - $nsxb}]
+    foreach c {b_top a_top} { via1 $pb($c) [expr {$ysb + 6.9}] }
+
+    # array columns, right edge set by the ta junction
+    set xtbj 1.2
+    set ringR [expr {$xtaj - 2.6}]
+    set xc0 [expr {$ringR - 11.3 - 61.7}]
+    set ringL [expr {$xc0 - 11.3}]
+    if {$ringL < $xtbj + 2.6} { error "array left edge $ringL runs into the tb junction" }
+
+    # The left two columns are mirrored, so plates rather than bottom-plate strips face the wider centre
+    # gap that carries the metal5 links of ta and tb.
+    set xc [list $xc0 [expr {$xc0 + 18.7}] [expr {$xc0 + 43.0}] [expr {$xc0 + 61.7}]]
+    set g0 [expr {$xc0 + 18.7 + 9.41}]
+
+    # SB switch ports
     set ya [expr {$ysb + 5.35}]; set yb [expr {$ysb + 7.35}]; set yt [expr {$ysb + 12.0}]
     foreach c {b_top a_top} { via3 $pb($c) $yb; stub GO hi vmid $pb($c) $yb }
     set sumx {}
@@ -650,17 +635,20 @@ proc build_core {} {
         vw m3 $pb($c) [expr {$ysb + 15.0}] [expr {$::ystrap + 0.3}] 0.34
         lappend sumx $pb($c)
     }
-    # rst: a (vout) and ref (vmid) down to GO, b (sum) up in metal4
+
+    # rst ports
     via3 [expr {$xrst + $tsxa}] [expr {$ysb + 0.5}]; stub GO hi vout [expr {$xrst + $tsxa}] [expr {$ysb + 0.5}]
     via3 [expr {$xrst + $tsxr}] [expr {$ysb + 0.5}]; stub GO hi vmid [expr {$xrst + $tsxr}] [expr {$ysb + 0.5}]
     vw m4 [expr {$xrst + $tsxb}] [expr {$ysb + 17.0}] $::ystrap 0.4; via3 [expr {$xrst + $tsxb}] $::ystrap
     lappend sumx [expr {$xrst + $tsxb}]
-    # control inputs of SB cells: labelled pads
+
+    # control pads
     foreach {x0 en} [list $xb_top b_top [expr {$xb_sum + $nsw - 1.0}] b_sum $xrst rst $xa_sum a_sum [expr {$xa_top + $nsw - 1.0}] a_top] {
         r m3 [expr {$x0 + 0.33}] [expr {$ysb + 9.75}] [expr {$x0 + 0.67}] [expr {$ysb + 10.4}]
         lbl $en m3 [expr {$x0 + 0.5}] [expr {$ysb + 10.1}]
     }
-    # rails of the two switch groups, down to GO
+
+    # switch rails to GO
     hw m1 $xrst_end [expr {$xrst_end + 1.6}] [expr {$ysb + 0.3}] 0.33
     hw m1 $xrst_end [expr {$xrst_end + 1.6}] [expr {$ysb + 16.95}] 0.33
     stack14 [expr {$xrst_end + 0.45}] [expr {$ysb + 0.3}]; stub GO hi vss [expr {$xrst_end + 0.45}] [expr {$ysb + 0.3}]
@@ -669,12 +657,13 @@ proc build_core {} {
     hw m1 [expr {$xa_sum - 1.6}] $xa_sum [expr {$ysb + 16.95}] 0.33
     stack14 [expr {$xa_sum - 1.25}] [expr {$ysb + 0.3}]; stub GO hi vss [expr {$xa_sum - 1.25}] [expr {$ysb + 0.3}]
     stack14 [expr {$xa_sum - 0.45}] [expr {$ysb + 16.95}]; stub GO hi vdd [expr {$xa_sum - 0.45}] [expr {$ysb + 16.95}]
-    # ---------------- summing strap: metal3 over a grounded metal2 strip
+
+    # SUMMING STRAP
     set sx1 [expr {[tcl::mathfunc::min {*}$sumx] - 0.4}]; set sx2 [expr {[tcl::mathfunc::max {*}$sumx] + 0.4}]
     hw m3 $sx1 $sx2 $::ystrap 0.6
     hw m2 [expr {$sx1 - 1.0}] [expr {$sx2 + 1.0}] $::ystrap 1.8
-    set ::strap [list $sx1 $sx2]
-    # ---------------- capacitor array: row one C1A_1 C2A_1 C1B_1 C2B_1 over row two C2B_2 C1B_2 C2A_2 C1A_2
+
+    # CAPACITOR ARRAY
     set units [list \
         1 0 C1A_1 ta c1a  1 1 C2A_1 ta c2a  1 2 C1B_1 tb c1b  1 3 C2B_1 tb c2b \
         0 0 C2B_2 tb c2b  0 1 C1B_2 tb c1b  0 2 C2A_2 ta c2a  0 3 C1A_2 ta c1a ]
@@ -683,9 +672,9 @@ proc build_core {} {
         set x [lindex $xc $col]; set y [expr {$row ? $yc1 : $yc0}]
         set m [expr {$col < 2 ? -1 : 1}]
         mim x$name 15.66 $x $y [expr {$m < 0 ? "h" : "0"}]
-        # straps: row one ta at +3, tb at -3; row two ta at -3, tb at +3 (each unit under its own strap only)
+        # top-plate contact under its own strap only
         if {($top eq "ta") == ($row == 1)} { via4 [expr {$x - $m * 1.0}] [expr {$y + 3.0}] } else { via4 [expr {$x - $m * 1.0}] [expr {$y - 3.0}] }
-        # bottom plate: via2 in the plate's margin beside its strip, metal2 up under the units to the top edge
+        # bottom plate out at the top edge
         via2 [expr {$x + $m * 7.45}] [expr {$y + 6.0}]
         if {$row} {
             vw m2 [expr {$x + $m * 7.45}] [expr {$y + 6.0}] [expr {$yc1 + 11.0}] 0.3
@@ -702,7 +691,8 @@ proc build_core {} {
         stack24 $x [expr {$yc1 + 11.0}]
         stub G lo $net $x [expr {$yc1 + 11.0}]
     }
-    # grounded metal4 grid between the units and a ring of narrow dummies at the unit pitch
+
+    # grounded grid and dummy ring
     set yb0 [expr {$yc0 - 10.2}]; set yt1 [expr {$yc1 + 10.2}]
     set x0 [lindex $xc 0]; set x1 [lindex $xc 1]; set x2 [lindex $xc 2]; set x3 [lindex $xc 3]
     r m4 [expr {$x0 - 11.3}] $yb0 [expr {$x0 - 9.29}] $yt1
@@ -714,7 +704,8 @@ proc build_core {} {
     r m4 [expr {$x0 - 11.3}] $yb0 [expr {$x3 + 11.3}] [expr {$yc0 - 8.4}]
     hw m4 [expr {$x0 - 11.3}] [expr {$x3 + 11.3}] [expr {$yc0 + 8.65}] 0.76
     r m4 [expr {$x0 - 11.3}] [expr {$yc1 + 8.4}] [expr {$x3 + 11.3}] $yt1
-    # metal3 dummies where a neighbouring unit's bottom plate would be, tied to the grid
+
+    # dummy bottom plates
     set m3d [list \
         [expr {$xc0 - 10.94}] [expr {$yc0 - 8.03}] [expr {$xc0 - 9.94}] [expr {$yc1 + 8.03}] \
         [expr {[lindex $xc 3] + 9.94}] [expr {$yc0 - 8.03}] [expr {[lindex $xc 3] + 10.94}] [expr {$yc1 + 8.03}] \
@@ -724,12 +715,14 @@ proc build_core {} {
         r m3 $a $b $c $d
         via3 [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]
     }
-    # the strap's shield to the grid, and the grid to G
+
+    # shield and grid to vss
     stack24 [expr {$sx1 - 0.6}] $::ystrap
     vw m4 [expr {$sx1 - 0.6}] $::ystrap $yb0 0.4
     stub G lo vss [expr {$xc0 - 10.3}] $yt1
-    # ---------------- metal5 top-plate straps, each over its own units only; ta and tb link the rows in the
-    # centre gap (ta to the left of tb); ta's link drops to metal4 where tb's lower strap crosses it.
+
+    # TOP-PLATE STRAPS
+    # ta's link between the rows drops to metal4 where tb's lower strap crosses it.
     set xtal [expr {$g0 + 1.1}]; set xtbl [expr {$g0 + 4.3}]
     hw m5 $ringL [expr {$xtal + 0.8}] [expr {$yc1 + 3.0}] 1.6
     hw m5 [expr {$xtbl - 0.8}] $ringR [expr {$yc1 - 3.0}] 1.6
@@ -745,22 +738,13 @@ proc build_core {} {
     hw m4 [expr {$pa(a_sum) - 0.2}] $xtaj $yt 0.4
     hw m4 $xtbj [expr {$pa(b_sum) + 0.2}] $yt 0.4
     foreach c {a_sum a_top b_sum b_top} { via3 $pa($c) $yt }
-    # ---------------- Miller capacitor beside the array: top plate zero, bottom plate vout
-    set xm1 [expr {$xtaj + 13.0}]; set ym1 [expr {$yc0 + 8.65}]
-    mim xC1 18.5 $xm1 $ym1
-    vw m4 [expr {$xm1 - 4.0}] [expr {$ym1 + 8.5}] [expr {$ym1 + 10.4}] 0.4
-    stub G lo zero [expr {$xm1 - 4.0}] [expr {$ym1 + 10.0}]
-    stub G lo vout [expr {$xm1 + 9.92}] [expr {$ym1 + 9.0}]
-    # ---------------- channel G and the transmission-gate rows (placed once G is sized)
+
+    # TRANSMISSION GATES
     set yg [expr {$yc1 + 11.6}]
     set cells1 {a_fb c1a vout a_fb  a_in1 c1a vin a_in  a_in2 c2a vin a_in  a_out c2a vout a_out
                 a_p c2a vrefp a_p  a_m c2a vmid a_m  a_n c2a vrefn a_n  b_fb c1b vout b_fb}
     set cells2 {b_out c2b vout b_out  b_p c2b vrefp b_p  b_m c2b vmid b_m  b_n c2b vrefn b_n
                 cmp_in vin sig cmp_in  cmp_out vout sig cmp_out  thr_q vqn thr thr_q  thr_mid vmid thr thr_mid}
-    # count G's tracks: lower half from the stubs so far plus the risers from GO; upper from the rows
-    set gn {}; foreach s $::stubs { if {[lindex $s 0] eq "G"} { set n [lindex $s 2]; if {[lsearch $gn $n] < 0} { lappend gn $n } } }
-    foreach {nm a b en} [concat $cells1 $cells2] { foreach n [list $a $b] { if {[lsearch $gn $n] < 0} { lappend gn $n } } }
-    foreach n {vout vmid vdd vss zero a_in} { if {[lsearch $gn $n] < 0} { lappend gn $n } }
     set yt1r [expr {$yg + 0.5 + $ngr * 0.7 + 0.8}]
     set yt2r [expr {$yt1r + $H + 0.6}]
     foreach {row x0 yrow list} [list 1 5.0 $yt1r $cells1 2 8.0 $yt2r $cells2] {
@@ -778,43 +762,46 @@ proc build_core {} {
             set x [expr {$x + $tgw}]
         }
         set xend($row) $x
-        # rails to G at the left end
+        # rails to G
         set xs [expr {$row == 1 ? 3.2 : 0.8}]
         hw m1 [expr {$xs - 0.4}] $x0 [expr {$yrow + 0.3}] 0.33
         hw m1 [expr {$xs - 0.4}] $x0 [expr {$yrow + 22.95}] 0.33
         stack14 $xs [expr {$yrow + 0.3}]; stub G hi vss $xs [expr {$yrow + 0.3}]
         stack14 [expr {$xs + 1.0}] [expr {$yrow + 22.95}]; stub G hi vdd [expr {$xs + 1.0}] [expr {$yrow + 22.95}]
     }
-    # ---------------- channels and the risers between them
-    set base [expr {max($xtall, $xsb_end, $xm1 + 10.5, $xend(1), $xend(2)) + 1.0}]
-    puts "extents: tall $xtall sb $xsb_end c1 [expr {$xm1 + 10.5}] t1 $xend(1) t2 $xend(2) taj $xtaj"
+
+    # CHANNELS
+    # risers, vout farthest from the ta junction
+    set base [expr {$xtaj + 1.8}]
+    puts "extents: tall $xtall sb $xsb_end t1 $xend(1) t2 $xend(2) taj $xtaj"
     set go [channel1 GO $ygo]
     if {[dict get $go top] > $ysb - 0.3} { error "channel GO needs [dict get $go top], row SB starts at $ysb" }
     set k 0
-    foreach n {vout vmid vdd vss zero} {
-        set x [expr {$base + $k * 0.8}]; incr k
+    foreach n {vss vdd vmid vout} {
+        set x [expr {$base + $k * 0.7}]; incr k
         set y [dict get [dict get $go yt] $n]
         hw m3 [dict get [dict get $go xmax] $n] [expr {$x + 0.2}] $y 0.4
         via3 $x $y
         stub G lo $n $x $y
     }
-    set base2 [expr {$base + $k * 0.8}]
+    set base2 [expr {$base + $k * 0.7}]
     set g [channel1 G $yg]
     if {[dict get $g top] > $yt1r - 0.3} { error "channel G needs [dict get $g top], row T1 starts at $yt1r" }
-    # ---------------- port labels
+
+    # PORT LABELS
     foreach n {vin vmid vrefp vrefn vqn vout sig thr vdd vss a_in} {
         lbl $n m3 [dict get [dict get $g xmin] $n] [dict get [dict get $g yt] $n]
     }
     foreach n {vbp vbn} { lbl $n m3 [dict get [dict get $go xmin] $n] [dict get [dict get $go yt] $n] }
     r m3 0.2 [expr {$yg - 1.0}] 1.0 [expr {$yg - 0.4}]
     lbl fast m3 0.6 [expr {$yg - 0.7}]
-    puts "core size: [expr {max($base2, $xtaj + 1)}] x [expr {$yt2r + $H}]"
+    puts "core size: [expr {max($base2, $xtaj + 1, $xtall, $xend(1), $xend(2))}] x [expr {$yt2r + $H}]"
 }
 
 if {![info exists ::nobuild]} {
     build_core
     if {[info exists ::env(CORE_PASS)] && $::env(CORE_PASS) eq "1"} {
-        # first pass: only count the channels' tracks
+        # first pass counts the tracks
         set f [open tracks.txt w]; puts $f "$::ntracks(GO) $::ntracks(G)"; close $f
         puts "tracks counted"
     } else {
