@@ -6,7 +6,7 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl convert test unit signoff technique clean layout lvs-netlist png offset-run crossings
+.PHONY: all netlists rtl convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
 
 all: netlists rtl layout lvs-netlist
 
@@ -80,6 +80,10 @@ technique: all
 # These configurations sit outside signoff/, so CI never runs them.
 offset-run: all
 	signoff run runs/offset.toml -j 3 --out build/runs/offset
+
+sig-kick: all
+	signoff sim runs/kick.toml sig_kick --corner ff_hot -j 1 --out build/runs/kick_ff_hot
+	signoff sim runs/kick.toml sig_kick --corner ss_hot -j 1 --out build/runs/kick_ss_hot
 
 crossings: all
 	signoff run runs/crossings.toml -j 3 --out build/runs/crossings

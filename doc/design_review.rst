@@ -126,3 +126,67 @@ later part says which part brings it.
        referred to the input. It is a datasheet figure, with no row.
      - tests/test_ripple.py; ripple at tt, schematic: 0.27 LSB (conversion 1, period 2), with a
        code shift of 1 LSB.
+   * - rst was the one switch with vout on one side and sum on the other. Open, it leaked about
+       0.4 nA with the residue across it, and drawn, its facing drain and source strips would put
+       about 5 fF across C1 (0.5 % of gain at ff_hot).
+     - serious
+     - rst is a T-switch (tswitch): two 6 um nMOS in series with the middle node pulled to vmid
+       while open. The leakage that remained came from the n+ junctions of every switch on the
+       summing node (about 70 pA each at 125 C), so those devices sit in an isolated p-well on
+       vmid inside deep n-well.
+     - core_settle in both modes at tt, ss_hot and ff_hot, schematic: step error 0.0019 % at worst
+       (ss_hot, fast), hold drift under 1 uV a tick. coupling on the extracted core: sum to vout
+       0.022 fF.
+   * - The switches on sum, ta and tb carried the 40 um pMOS of the tgate, whose junction and
+       channel took the feedback factor to about 0.34 at ff_hot and whose charge injection
+       depended on the level passed.
+     - serious
+     - These nodes only ever sit near vmid, so their switches (a_top, a_sum, b_top, b_sum) are the
+       nMOS-only cell nswitch, 6 um in two fingers, in the isolated p-well on vmid.
+     - ota at ff_hot: feedback factor 0.453 (fast) and 0.456 (slow) with the whole load on sum,
+       schematic. tgate_ron at ss_cold, 1.605 V: nswitch 0.53 kOhm within 20 mV of vmid.
+   * - The comparator node sig floats through tick 0, and the comparators' reset kick takes it to
+       about 1.45 V at ff_hot before the mux closes at tick 1, which lands on vout or on vin.
+     - minor
+     - None needed: the kick settles long before tick 6, so sig is left floating in tick 0.
+     - make sig-kick on the extracted core, first conversion after reset left out: sig reaches
+       1.22 V in tick 0 at ff_hot and ss_hot, and vout moves by 8.4 uV (ff_hot) and 8.3 uV
+       (ss_hot) at worst over 16 periods in the quarter tick that ends 1 ns before tick 6.
+   * - cw_sig and cw_thr model the routes out to the comparators, which stay schematic, so they
+       would have gone with the core's estimated loads. The 3 ns sampling limit also contradicted
+       the 2 kOhm allowed for bottom-plate switches.
+     - minor
+     - Both loads sit in spice/semper_cycle.spice. Every switch on the sampling path is held under
+       1 kOhm.
+     - tgate_ron at ss_cold, 1.605 V: tgate 0.78 kOhm over 0.35 to 1.05 V, nswitch 0.53 kOhm near
+       vmid (rows tgate_ron_cold and nswitch_ron_cold).
+   * - The README named the machine's install path of the sign-off command.
+     - minor
+     - The README names the command and its version (signoff 1.6c).
+     - README.
+   * - The core could not fit in 0.012 mm2: the array with full dummies is 7,500 um2 and the bare
+       devices another 3,800 um2.
+     - serious
+     - The core's budget is 0.015 mm2, with narrow grounded strips as dummies at the unit pitch.
+     - core_area row of signoff/core.toml (CELL.area_um2 of the LVS check).
+   * - The extracted core keeps one device per finger and every small capacitor, which about
+       doubles a run, so CI would take 55 to 78 minutes on 8 cores.
+     - serious
+     - CI is budgeted at 300 CPU-minutes. The large OTA devices are drawn as few 25 to 30 um
+       fingers, the doubler deck fits six levels at a coarser step, and one extracted doubler and
+       converter run are timed before the whole CI run.
+     - One extracted doubler run at ss_cold took 50 s and one extracted converter run 5 min 22 s
+       (signoff sim, one thread). The README gives each bench's cost and the CI time.
+   * - The coupling list left out c2a and c2b, though ta faces c1b and c2b edges and tb faces c2a
+       and c1a edges, and Magic's metal4 fringe onto metal3 is about 70 aF/um.
+     - minor
+     - The budget covers every bottom-plate net of the other pair, and ta to c1a is held equal to
+       ta to c2a.
+     - coupling bench of signoff/core.toml on the extracted core: 0.41 fF in all against 0.5 fF,
+       own-plate difference 0.16 fF against 0.2 fF.
+   * - A capacitance-only extraction does not see strap resistance.
+     - minor
+     - Checked by hand from the drawn widths and lengths (metal3 and metal4 0.047 ohm/sq, metal5
+       0.029 ohm/sq).
+     - ta about 3.5 ohm and tb about 3.4 ohm from the farthest unit to its switches, the metal3
+       summing strap 5.4 ohm, all under 20 ohm (layout/core.tcl as drawn).
