@@ -39,7 +39,7 @@ layout/core.png: build/layout/core.gds layout/core_png.py
 	klayout -zz -r layout/core_png.py
 
 # Schematic netlist of the core for LVS: the leaf netlists as subcircuits, then spice/core.spice.
-lvs-netlist: build/core/core.spice
+lvs-netlist: build/core/core.spice build/core/surroundings.spice
 
 build/core/core.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/core
@@ -47,6 +47,13 @@ build/core/core.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	  for leaf in $(CORE_LEAVES); do \
 	    sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' build/xschem/$$leaf.spice; \
 	  done; cat spice/core.spice; } > $@
+
+# The bias bank and comparators stay schematic beside the drawn core, so the core's own benches include them.
+build/core/surroundings.spice: build/xschem/bias_bank.spice build/xschem/comparator.spice
+	@mkdir -p build/core
+	for leaf in bias_bank comparator; do \
+	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' build/xschem/$$leaf.spice; \
+	done > $@
 
 # CONTROLLER FOR D_COSIM
 rtl: build/rtl/controller.vvp

@@ -11,6 +11,9 @@ core doubling gain, pair A from vin and pair B from pair A
 .option reltol=1e-5
 
 .include ../spice/core.spice
+* The bias bank and comparators around the core. Where a configuration lists them as cells, its own
+* netlists take their place.
+.include ../build/core/surroundings.spice
 
 * SUPPLY, MODE AND BIAS
 vsupply vdd_source 0 {vdd}
