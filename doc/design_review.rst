@@ -188,5 +188,5 @@ later part says which part brings it.
      - minor
      - Checked by hand from the drawn widths and lengths (metal3 and metal4 0.047 ohm/sq, metal5
        0.029 ohm/sq).
-     - ta about 3.5 ohm and tb about 3.4 ohm from the farthest unit to its switches, the metal3
-       summing strap 5.4 ohm, all under 20 ohm (layout/core.tcl as drawn).
+     - ta 3.2 ohm and tb 3.0 ohm from the switch port to the farthest unit, the summing strap
+       7.2 ohm from a_sum to b_sum, all under 20 ohm (layout/core.tcl as drawn, vias left out).

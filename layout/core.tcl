@@ -181,7 +181,9 @@ proc switch_cell {name kind} {
     set ntop 7.5; set L0 8.5; set L1 9.25; set L2 10.0; set L3 10.75; set L4 11.5; set pbot 12.35
     set yvss 0.3
     if {$kind eq "tgate"} {
-        set yvdd 22.95; set xm 8.6; set nw1 6
+        # control tracks at the tighter pitch
+        set L0 8.3; set L1 8.8; set L2 9.3; set L3 9.8; set L4 10.3; set pbot 10.95
+        set yvdd [expr {$pbot + 10.6}]; set xm 8.6; set nw1 6
     } else {
         set yvdd [expr {$pbot + 4 + 0.6}]; set xm 6.3; set nw1 3
     }
@@ -215,21 +217,28 @@ proc switch_cell {name kind} {
         # en_p
         set xg [lindex [dict get $m2 gb] 0 0]
         hw m2 $d4 $xg $L4 0.26; via1 $xg $L4; vw m1 $xg $L4 $ygp 0.29
-        set xa [expr {[sdx $m2 4] + 0.7}]
+    }
+
+    # a and b rise over the devices, clear of the en_n track at L0
+    set xa [expr {$xs + 0.68}]
+    set xb [expr {$xa + 0.7}]
+    if {$kind eq "tgate"} {
         set ya [expr {$pbot + 2.0}]; set yb [expr {$pbot + 8.0}]
-        sdbar $m2 {0 2 4} $ya "" [expr {$xa + 0.9}]
-        sdbar $m2 {1 3} $yb "" [expr {$xa + 0.9}]
-        set xb [expr {$xa + 0.7}]
+        sdbar $m2 {0 2 4} $ya
+        sdbar $m2 {1 3} $yb
         via2 $xa $ya; via2 $xb $yb
         set top $yb
+        # The rows share their vdd tap, so the width keeps the tap's contact pitch.
+        set w [expr {ceil(max([sdx $m2 4] + 0.6, $xb + 0.5) / 0.36) * 0.36}]
     } else {
-        set xa [expr {[sdx $m1 2] + 0.7}]
-        set xb [expr {$xa + 0.7}]
         set top [expr {$pbot + 3}]
+        set xt [expr {[sdx $m1 2] + 0.65}]
+        set w [expr {$xt + 0.4}]
     }
     set ya1 [expr {$nb + 0.6}]; set yb1 [expr {$ntop - 0.6}]
-    sdbar $m1 {0 2} $ya1 "" [expr {$xa + 0.9}]
-    sdbar $m1 {1} $yb1 [expr {[sdx $m1 0]}] [expr {$xa + 0.9}]
+    sdbar $m1 {0 2} $ya1 "" [expr {max([sdx $m1 2] + 0.16, $xa + 0.2)}]
+    set xbar [expr {$kind eq "nswitch" ? $xt + 0.16 : $xb + 0.2}]
+    sdbar $m1 {1} $yb1 [expr {[sdx $m1 0]}] [expr {max([sdx $m1 2] + 0.16, $xbar)}]
     via2 $xa $ya1; via2 $xb $yb1
     vw m3 $xa $ya1 $top 0.34
     vw m3 $xb $yb1 $top 0.34
@@ -240,7 +249,6 @@ proc switch_cell {name kind} {
     vw m3 0.5 $L1 $L3 0.34
 
     # rails and taps
-    set w [expr {$xb + 0.6}]
     if {$kind eq "nswitch"} {
         # The deep n-well runs on across the right edge, because the mirrored neighbour shares the
         # isolated p-well.
@@ -250,21 +258,22 @@ proc switch_cell {name kind} {
         r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] [expr {$dl + 1.03}] [expr {$L4 + 0.3}]
         r nwell [expr {$dl - 0.4}] [expr {$db - 0.4}] $w [expr {$db + 1.03}]
         r nwell [expr {$dl - 0.4}] [expr {$dt - 1.03}] $w [expr {$L4 + 0.3}]
-        # isolated well tap under the b bar
-        vtap p $xb $nb $ntop
-        r mcon [expr {$xb - 0.085}] [expr {$yb1 - 0.085}] [expr {$xb + 0.085}] [expr {$yb1 + 0.085}]
-        r m1 [expr {$xb - 0.13}] [expr {$yb1 - 0.16}] [expr {$xb + 0.13}] [expr {$yb1 + 0.16}]
+        # isolated well tap beside the b bar
+        vtap p $xt $nb $ntop
+        r mcon [expr {$xt - 0.085}] [expr {$yb1 - 0.085}] [expr {$xt + 0.085}] [expr {$yb1 + 0.085}]
+        r m1 [expr {$xt - 0.13}] [expr {$yb1 - 0.16}] [expr {$xt + 0.13}] [expr {$yb1 + 0.16}]
     }
     tap p 0 $w $yvss
     tap n 0.2 [expr {$w - 0.2}] $yvdd
-    r nwell 0 [expr {$L4 + 0.3}] $w [expr {$yvdd + 0.45}]
+    r nwell 0 [expr {$pbot - 0.55}] $w [expr {$yvdd + 0.45}]
     r m1 0 [expr {$yvdd - 0.165}] $w [expr {$yvdd + 0.165}]
     lbl a m3 $xa [expr {$top - 0.3}]
     lbl b m3 $xb [expr {$top - 0.3}]
     lbl en m3 0.5 $L3
     lbl vdd m1 1.1 $yvdd
     lbl vss m1 1.1 $yvss
-    return [list $w [expr {$yvdd + 0.45}] $xa $xb]
+    if {$kind eq "nswitch"} { return [list $w [expr {$yvdd + 0.45}] $xa $xb $xt] }
+    return [list $w [expr {$yvdd + 0.45}] $xa $xb [expr {$L0 - 0.15}] [expr {$ntop - 0.15}] [expr {($L1 + $L3) / 2.0}]]
 }
 
 # T-switch
@@ -382,6 +391,7 @@ proc odev {inst type w l nf x gnet enet onet flip yref yrail} {
             stub GO $half $net $xs $yy
         }
     }
+    set ::dev($inst) $d
     set gy [gatebar $d [expr {$flip ? "gb" : "gt"}]]
     set gx [lindex [dict get $d [expr {$flip ? "gb" : "gt"}]] 0 0]
     stack14 $gx $gy
@@ -404,8 +414,8 @@ proc vtap {kind x y1 y2} {
 }
 
 # OTA devices on one tap rail
-proc island {x0 y0 kind railnet flip devs} {
-    set x [expr {$x0 + 2.0}]
+proc island {x0 y0 kind railnet flip devs {lead 2.0}} {
+    set x [expr {$x0 + $lead}]
     set far $y0
     if {$flip} { set yrail [expr {$y0 - 0.3}]; set yref [expr {$y0 - 1.3}] } else { set yrail [expr {$y0 + 0.3}]; set yref [expr {$y0 + 1.3}] }
     set prevtall 0; set first 1
@@ -542,22 +552,31 @@ proc channel1 {chan y0} {
 }
 
 proc build_core {} {
-    lassign [switch_cell tgate tgate] tgw tgh tgxa tgxb
-    lassign [switch_cell nswitch nswitch] nsw nsh nsxa nsxb
+    lassign [switch_cell tgate tgate] tgw tgh tgxa tgxb tgya tgyb tgyen
+    lassign [switch_cell nswitch nswitch] nsw nsh nsxa nsxb nsxt
     lassign [tswitch_cell tswitch] tsw tsh tsxa tsxb tsxr
     load core -silent
     set P sky130_fd_pr__pfet_01v8_lvt; set N sky130_fd_pr__nfet_01v8_lvt
-    set H 23.4
 
     # OTA TALL ROW
-    lassign [island 0 0 p vdd 0 [list \
+    lassign [island 0.3 0 p vdd 0 [list \
         [list m7a $P 30 2 4 vbp RAIL cascode] [list m7b $P 30 2 4 vbp RAIL cascode] \
         [list m7c $P 30 2 4 vbp RAIL cascode] [list m7d $P 30 2 4 vbp RAIL cascode] \
         [list m8a $P 30 1 4 cascode_bias cascode vout] [list m8b $P 30 1 4 cascode_bias cascode vout] \
         [list m8c $P 30 1 4 cascode_bias cascode vout] [list m8d $P 30 1 4 cascode_bias cascode vout] \
         [list m5 $P 25 2 4 vbp RAIL tail] \
-        [list m11 $P 5 2 2 vbp RAIL nulling_gate] [list m9 $P 2.5 4 1 cascode_bias RAIL cascode_bias] ]] x1 yt1
-    lassign [island [expr {$x1 + 1.5}] 0 n vss 0 [list [list m6 $N 30 1.5 2 stage1 RAIL vout]]] xtall yt2
+        [list m11 $P 5 2 2 vbp RAIL nulling_gate] ] 0.9] x1 yt1
+
+    # m9 sits over m5, its vdd stub left of m5's gate stub and its drain stub clear of the tail stub
+    set m5 $::dev(m5)
+    set g9 [devdef m9 $P {w 2.5 l 4 nf 1 topc 1 botc 0}]
+    set half9 [expr {([lindex $g9 0 end 0] - [lindex $g9 0 0 0]) / 2.0}]
+    set x9 [expr {[lindex [dict get $m5 gt] 0 0] - 0.3 + $half9}]
+    if {$x9 + $half9 + 0.55 > [sdx $m5 3] + 0.55 - 0.85} { error "m9 does not fit over m5" }
+    odev m9 $P 2.5 4 1 $x9 cascode_bias vdd cascode_bias 0 [expr {[lindex [dict get $m5 gt] 0 1] + 0.75}] 0
+    if {[dict get $::dev(m9) top] + 0.45 > $yt1 - 0.95} { error "m9 reaches the far tap of the tall row" }
+
+    lassign [island [expr {$x1 + 0.3}] 0 n vss 0 [list [list m6 $N 30 1.5 2 stage1 RAIL vout]] 0.8] xtall yt2
     set ygo [expr {max($yt1, $yt2) + 0.4}]
 
     # The Miller capacitor lies over the tall row. The row's bars and gates sit at its top edge, so only
@@ -579,26 +598,31 @@ proc build_core {} {
 
     # ROW SB
     # b_sum and a_top are mirrored, so each group of two shares one isolated p-well on vmid.
-    set xb_top 3.3
+    set xb_top 0.2
     set xb_sum [expr {$xb_top + $nsw}]
     set xrst [expr {$xb_sum + $nsw}]
     set xrst_end [expr {$xrst + $tsw}]
     set ytopd [expr {$ysb + 18.2}]
-    lassign [island [expr {$xrst_end + 4.4}] $ytopd p tail 1 [list \
-        [list m1a $P 15 1.5 1 sum RAIL mirror] [list m2a $P 15 1.5 1 vmid RAIL stage1] \
-        [list m2b $P 15 1.5 1 vmid RAIL stage1] [list m1b $P 15 1.5 1 sum RAIL mirror] \
-        [list m2c $P 15 1.5 1 vmid RAIL stage1] [list m1c $P 15 1.5 1 sum RAIL mirror] \
-        [list m1d $P 15 1.5 1 sum RAIL mirror] [list m2d $P 15 1.5 1 vmid RAIL stage1] ]] xpair ypf
 
-    # small devices, in the gap the pair's n-well must keep from a deep n-well
-    lassign [island [expr {$xpair + 0.6}] $ytopd n vss 1 [list \
+    # small devices, in the gap the pair's n-well must keep from rst's deep n-well
+    lassign [island [expr {$xrst_end + 0.1}] $ytopd n vss 1 [list \
         [list m3 $N 6 1.5 1 mirror RAIL mirror] [list m4 $N 6 1.5 1 mirror RAIL stage1] \
         [list m10 sky130_fd_pr__nfet_01v8 2 2 1 vbn RAIL cascode_bias] \
         [list m12 $N 4 1 1 nulling_gate replica nulling_gate] [list m13 $N 1.2 1.5 1 replica RAIL replica] \
         [list m14 $N 16 1 1 nulling_gate stage1 zero] ]] xn ynf
-    set xa_sum [expr {$xn + 1.6}]
+    if {$xn + 0.3 < $xrst_end - 0.5 + 4.5} { error "pair n-well too close to rst's deep n-well" }
+    # tap rail up to the sum shield
+    vw m1 [expr {$xrst_end + 0.6}] [expr {$ytopd - 0.3}] [expr {$ysb + 18.9}] 0.26
+    via1 [expr {$xrst_end + 0.6}] [expr {$ysb + 18.9}]
+
+    lassign [island [expr {$xn + 0.6}] $ytopd p tail 1 [list \
+        [list m1a $P 15 1.5 1 sum RAIL mirror] [list m2a $P 15 1.5 1 vmid RAIL stage1] \
+        [list m2b $P 15 1.5 1 vmid RAIL stage1] [list m1b $P 15 1.5 1 sum RAIL mirror] \
+        [list m2c $P 15 1.5 1 vmid RAIL stage1] [list m1c $P 15 1.5 1 sum RAIL mirror] \
+        [list m1d $P 15 1.5 1 sum RAIL mirror] [list m2d $P 15 1.5 1 vmid RAIL stage1] ]] xpair ypf
+    set xa_sum [expr {$xpair + 1.6}]
     set xa_top [expr {$xa_sum + $nsw}]
-    set xtaj [expr {$xa_top + $nsw + 1.0}]
+    set xtaj [expr {$xa_top + $nsw - 0.5}]
     set xsb_end $xtaj
     puts "SB: pair ends $xpair, small devices end $xn, a_sum at $xa_sum"
     if {$xpair + 0.1 + 4.5 > $xa_sum + 4.3} { error "pair island too close to a_sum's deep n-well: $xpair against $xa_sum" }
@@ -613,7 +637,9 @@ proc build_core {} {
     set pa(b_sum) [expr {$xb_sum + $nsw - $nsxa}];  set pb(b_sum) [expr {$xb_sum + $nsw - $nsxb}]
     set pa(a_sum) [expr {$xa_sum + $nsxa}];         set pb(a_sum) [expr {$xa_sum + $nsxb}]
     set pa(a_top) [expr {$xa_top + $nsw - $nsxa}];  set pb(a_top) [expr {$xa_top + $nsw - $nsxb}]
-    foreach c {b_top a_top} { via1 $pb($c) [expr {$ysb + 6.9}] }
+    set pt(b_top) [expr {$xb_top + $nsxt}]
+    set pt(a_top) [expr {$xa_top + $nsw - $nsxt}]
+    foreach c {b_top a_top} { via1 $pt($c) [expr {$ysb + 6.9}] }
 
     # array columns, right edge set by the ta junction
     set xtbj 1.2
@@ -651,8 +677,9 @@ proc build_core {} {
     # switch rails to GO
     hw m1 $xrst_end [expr {$xrst_end + 1.6}] [expr {$ysb + 0.3}] 0.33
     hw m1 $xrst_end [expr {$xrst_end + 1.6}] [expr {$ysb + 16.95}] 0.33
-    stack14 [expr {$xrst_end + 0.45}] [expr {$ysb + 0.3}]; stub GO hi vss [expr {$xrst_end + 0.45}] [expr {$ysb + 0.3}]
-    stack14 [expr {$xrst_end + 1.25}] [expr {$ysb + 16.95}]; stub GO hi vdd [expr {$xrst_end + 1.25}] [expr {$ysb + 16.95}]
+    # vss shares its stub with the small devices' tap rail
+    stack14 [expr {$xrst_end + 0.6}] [expr {$ysb + 0.3}]; stub GO hi vss [expr {$xrst_end + 0.6}] [expr {$ysb + 0.3}]
+    stack14 [expr {$xrst_end + 1.45}] [expr {$ysb + 16.95}]; stub GO hi vdd [expr {$xrst_end + 1.45}] [expr {$ysb + 16.95}]
     hw m1 [expr {$xa_sum - 1.6}] $xa_sum [expr {$ysb + 0.3}] 0.33
     hw m1 [expr {$xa_sum - 1.6}] $xa_sum [expr {$ysb + 16.95}] 0.33
     stack14 [expr {$xa_sum - 1.25}] [expr {$ysb + 0.3}]; stub GO hi vss [expr {$xa_sum - 1.25}] [expr {$ysb + 0.3}]
@@ -746,45 +773,53 @@ proc build_core {} {
     set cells2 {b_out c2b vout b_out  b_p c2b vrefp b_p  b_m c2b vmid b_m  b_n c2b vrefn b_n
                 cmp_in vin sig cmp_in  cmp_out vout sig cmp_out  thr_q vqn thr thr_q  thr_mid vmid thr thr_mid}
     set yt1r [expr {$yg + 0.5 + $ngr * 0.7 + 0.8}]
-    set yt2r [expr {$yt1r + $H + 0.6}]
-    foreach {row x0 yrow list} [list 1 5.0 $yt1r $cells1 2 8.0 $yt2r $cells2] {
+    # The second row is mirrored onto the first row's vdd rail. It is shifted so that its stubs pass the
+    # first row between that row's own stubs.
+    set yvdd [expr {$yt1r + $tgh - 0.45}]
+    set yt2r [expr {$yvdd + $tgh - 0.45}]
+    # The first row starts at 4.4 um because nearer starts leave channel G's stub order with a cycle,
+    # with the layout fault in place as well.
+    set x1r 4.4; set x2r [expr {$x1r + 14 * 0.36}]
+    foreach {row x0 yrow m list} [list 1 $x1r $yt1r 1 $cells1 2 $x2r $yt2r -1 $cells2] {
         set x $x0
         foreach {nm a b en} $list {
-            place_cell tgate xswitch_$nm $x $yrow
-            via3 [expr {$x + $tgxa}] [expr {$yrow + 8.35}]; stub G hi $a [expr {$x + $tgxa}] [expr {$yrow + 8.35}]
-            via3 [expr {$x + $tgxb}] [expr {$yrow + 7.35}]; stub G hi $b [expr {$x + $tgxb}] [expr {$yrow + 7.35}]
+            place_cell tgate xswitch_$nm $x $yrow [expr {$m > 0 ? "0" : "v"}]
+            via3 [expr {$x + $tgxa}] [expr {$yrow + $m * $tgya}]; stub G hi $a [expr {$x + $tgxa}] [expr {$yrow + $m * $tgya}]
+            via3 [expr {$x + $tgxb}] [expr {$yrow + $m * $tgyb}]; stub G hi $b [expr {$x + $tgxb}] [expr {$yrow + $m * $tgyb}]
             if {$en eq "a_in"} {
-                via3 [expr {$x + 0.5}] [expr {$yrow + 9.45}]; stub G hi a_in [expr {$x + 0.5}] [expr {$yrow + 9.45}]
+                via3 [expr {$x + 0.5}] [expr {$yrow + $tgyen}]; stub G hi a_in [expr {$x + 0.5}] [expr {$yrow + $tgyen}]
             } else {
-                r m3 [expr {$x + 0.33}] [expr {$yrow + 9.75}] [expr {$x + 0.67}] [expr {$yrow + 10.4}]
-                lbl $en m3 [expr {$x + 0.5}] [expr {$yrow + 10.1}]
+                r m3 [expr {$x + 0.33}] [expr {$yrow + $m * ($tgyen - 0.3)}] [expr {$x + 0.67}] [expr {$yrow + $m * ($tgyen + 0.3)}]
+                lbl $en m3 [expr {$x + 0.5}] [expr {$yrow + $m * $tgyen}]
             }
             set x [expr {$x + $tgw}]
         }
         set xend($row) $x
-        # rails to G
-        set xs [expr {$row == 1 ? 3.2 : 0.8}]
-        hw m1 [expr {$xs - 0.4}] $x0 [expr {$yrow + 0.3}] 0.33
-        hw m1 [expr {$xs - 0.4}] $x0 [expr {$yrow + 22.95}] 0.33
-        stack14 $xs [expr {$yrow + 0.3}]; stub G hi vss $xs [expr {$yrow + 0.3}]
-        stack14 [expr {$xs + 1.0}] [expr {$yrow + 22.95}]; stub G hi vdd [expr {$xs + 1.0}] [expr {$yrow + 22.95}]
     }
 
+    # rails to G
+    hw m1 0.4 $x2r [expr {$yt2r - 0.3}] 0.33
+    stack14 0.8 [expr {$yt2r - 0.3}]; stub G hi vss 0.8 [expr {$yt2r - 0.3}]
+    hw m1 1.4 $x1r [expr {$yt1r + 0.3}] 0.33
+    stack14 1.8 [expr {$yt1r + 0.3}]; stub G hi vss 1.8 [expr {$yt1r + 0.3}]
+    hw m1 2.4 $x1r $yvdd 0.33
+    stack14 2.8 $yvdd; stub G hi vdd 2.8 $yvdd
+
     # CHANNELS
-    # risers, vout farthest from the ta junction
+    # risers, vout farthest from the ta junction and one track further out; vss reaches channel G through
+    # the sum shield and the grid
     set base [expr {$xtaj + 1.8}]
     puts "extents: tall $xtall sb $xsb_end t1 $xend(1) t2 $xend(2) taj $xtaj"
     set go [channel1 GO $ygo]
     if {[dict get $go top] > $ysb - 0.3} { error "channel GO needs [dict get $go top], row SB starts at $ysb" }
-    set k 0
-    foreach n {vss vdd vmid vout} {
-        set x [expr {$base + $k * 0.7}]; incr k
+    foreach {n k} {vdd 0 vmid 1 vout 3} {
+        set x [expr {$base + $k * 0.7}]
         set y [dict get [dict get $go yt] $n]
         hw m3 [dict get [dict get $go xmax] $n] [expr {$x + 0.2}] $y 0.4
         via3 $x $y
         stub G lo $n $x $y
     }
-    set base2 [expr {$base + $k * 0.7}]
+    set base2 [expr {$base + 4 * 0.7}]
     set g [channel1 G $yg]
     if {[dict get $g top] > $yt1r - 0.3} { error "channel G needs [dict get $g top], row T1 starts at $yt1r" }
 
@@ -795,7 +830,7 @@ proc build_core {} {
     foreach n {vbp vbn} { lbl $n m3 [dict get [dict get $go xmin] $n] [dict get [dict get $go yt] $n] }
     r m3 0.2 [expr {$yg - 1.0}] 1.0 [expr {$yg - 0.4}]
     lbl fast m3 0.6 [expr {$yg - 0.7}]
-    puts "core size: [expr {max($base2, $xtaj + 1, $xtall, $xend(1), $xend(2))}] x [expr {$yt2r + $H}]"
+    puts "core size: [expr {max($base2, $xtaj + 1, $xtall, $xend(1), $xend(2))}] x $yt2r"
 }
 
 if {![info exists ::nobuild]} {

@@ -76,3 +76,11 @@ it.
 ## Comparisons in an ngspice control block
 `let x = a < 2` in a .control block is read as input redirected from a file named "2", so the
 comparison does nothing and gives no error. The benches use lt and gt.
+
+## Core area over its budget
+The first drawn core was 18,739 um2 against 15,000 um2, with the switches in two rows of full-width
+transmission gates and the Miller capacitor in a column of its own beside the array. Moving the Miller
+capacitor over the OTA's tall row and the small OTA devices beside the input pair brought it to
+17,322 um2. The transmission gate then got its a and b ports over the devices, the second row of gates
+was mirrored onto the first row's vdd rail and n-well, and the small nMOS devices filled the spacing that
+rst's deep n-well must keep from the pair's n-well anyway. The core is now 14,876 um2.
