@@ -64,7 +64,7 @@ build/rtl/controller.vvp: rtl/controller.sv
 
 # MAIN JOB
 convert: all
-	$(SIM) convert --corner tt
+	$(SIM) convert --corner tt --samples 0
 
 # TESTS
 unit:
@@ -80,8 +80,8 @@ test: all unit signoff
 
 # THRESHOLDS DISPLACED BY 50 MV
 technique: all
-	$(SIM) convert --corner tt --at threshold_shift=0.05
-	$(SIM) convert --corner tt --at threshold_shift=-0.05
+	$(SIM) convert --corner tt --samples 0 --at threshold_shift=0.05
+	$(SIM) convert --corner tt --samples 0 --at threshold_shift=-0.05
 
 # RUNS OUTSIDE CI
 # These configurations sit outside signoff/, so CI never runs them.
