@@ -150,8 +150,8 @@ later part says which part brings it.
      - minor
      - None needed: the kick settles long before tick 6, so sig is left floating in tick 0.
      - make sig-kick on the extracted core, first conversion after reset left out: sig reaches
-       1.22 V in tick 0 at ff_hot and ss_hot, and vout moves by 8.4 uV (ff_hot) and 8.3 uV
-       (ss_hot) at worst over 16 periods in the quarter tick that ends 1 ns before tick 6.
+       1.31 V (ff_hot) and 1.19 V (ss_hot) in tick 0, and vout moves by 13.4 uV (ff_hot) and
+       13.1 uV (ss_hot) at worst over 16 periods in the quarter tick that ends 1 ns before tick 6.
    * - cw_sig and cw_thr model the routes out to the comparators, which stay schematic, so they
        would have gone with the core's estimated loads. The 3 ns sampling limit also contradicted
        the 2 kOhm allowed for bottom-plate switches.

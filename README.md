@@ -77,10 +77,10 @@ residue at the sampling instants, referred to the input: 0.31 LSB under 1 MHz ri
 0.21 LSB under 10 MHz ripple (ff_hot), extracted core, CI run. One code still moves at tt, because its
 level sits near a code edge.
 
-The RSD redundancy is shown by `make technique`: with vqp and vqn both moved by +50 mV, and again by
--50 mV, the sixteen codes at tt are the same as with the nominal thresholds. This was last run on the
-schematic core (convert.error_lsb 0.4775 LSB both times, and 25.65 LSB with +200 mV, past the 87.5 mV of
-redundancy), and has not been repeated on the extracted core.
+The RSD redundancy is shown by `make technique` on the extracted core at tt: with vqp and vqn both moved
+by -50 mV the sixteen codes are those of the nominal thresholds (convert.error_lsb 0.4775 LSB), and with
++50 mV one code moves by one (0.495 LSB). On the schematic core, +200 mV, past the 87.5 mV of redundancy,
+gave 25.65 LSB.
 
 ## Drawn core
 
@@ -105,29 +105,30 @@ extraction keeps one device per finger. The sixteen transmission gates are two r
 ## Threshold budget
 
 `make offset-run` runs the doubler bench in fast mode at tt over 30 fixed-seed mismatch samples on the
-schematic core. The residue offset (the intercept of pair A's fit) is 2.40 mV mean and 6.12 mV sigma,
--15.96 to 20.75 mV at 3 sigma, which is over the plan's 15 mV share. Each comparator's threshold adds its
-decision error at 3 sigma with kickback (18.85 mV high, 15.49 mV low, comparator rows, 30 samples), the
-residue offset at 3 sigma and 5 mV of ladder error, all with the same sign:
+extracted core. The residue offset (the intercept of pair A's fit) is 1.79 mV mean and 5.72 mV sigma,
+-15.37 to 18.95 mV at 3 sigma, which is over the plan's 15 mV share. Each comparator's threshold adds its
+decision error at 3 sigma with kickback (18.78 mV high, 15.36 mV low, comparator rows, 30 samples,
+schematic, CI run), the residue offset at 3 sigma and 5 mV of ladder error, all with the same sign:
 
 | Term | Comparator high | Comparator low |
 |---|---|---|
-| decision error with mismatch and kickback | 18.85 mV | 15.49 mV |
-| residue offset | 20.75 mV | 20.75 mV |
+| decision error with mismatch and kickback | 18.78 mV | 15.36 mV |
+| residue offset | 18.95 mV | 18.95 mV |
 | reference ladder error | 5.00 mV | 5.00 mV |
-| total | 44.60 mV | 41.24 mV |
+| total | 42.73 mV | 39.31 mV |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV |
 
-So the thresholds keep 42.9 mV of the redundancy at worst. doc/corners.md has the samples and commands.
+So the thresholds keep 44.8 mV of the redundancy at worst. doc/corners.md has the samples and commands.
 
 ## Corners outside CI
 
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges (ss,
 -40 C, 1.62 V; ff, 125 C, 1.62 V; ss devices with low passives; ff devices with high passives at 1.98 V),
-and the converter at ss_cold with vin at 0.36 and 1.04 V. Every row is met on the schematic, and the codes
-at the ends of the range are -125 and 124, exactly floor(x/LSB). `make sig-kick` looks at the comparators'
-reset kick on sig in tick 0 on the extracted converter: sig reaches 1.22 V at ff_hot and ss_hot, and vout
-moves by at most 8.4 uV in the quarter tick before the sampling instant, so the kick is gone by tick 6.
+and the converter at ss_cold with vin at 0.36 and 1.04 V. Every row is met (block benches on the
+schematic, core benches on the extracted core), and the codes at the ends of the range are -125 and 124,
+exactly floor(x/LSB). `make sig-kick` looks at the comparators'
+reset kick on sig in tick 0 on the extracted converter: sig reaches 1.31 V at ff_hot, and vout moves by
+at most 13.4 uV in the quarter tick before the sampling instant, so the kick is gone by tick 6.
 doc/corners.md holds every figure and command.
 
 ## CPU

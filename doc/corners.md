@@ -13,12 +13,14 @@ stops with an error, while any of its rows misses.
 
 | Target | Configuration | Output folder | Last run | Time |
 |---|---|---|---|---|
-| `make offset-run` | runs/offset.toml | build/runs/offset | commit 752be7c | 17.7 CPU-minutes, 6.0 minutes on 3 cores |
-| `make crossings` | runs/crossings.toml | build/runs/crossings | commit 253abef | 24.7 CPU-minutes, 8.9 minutes on 3 cores |
+| `make offset-run` | runs/offset.toml | build/runs/offset | commit 9e82196 | 25.0 CPU-minutes, 8.5 minutes on 3 cores |
+| `make crossings` | runs/crossings.toml | build/runs/crossings | commit 9e82196 | 29.7 CPU-minutes, 10.6 minutes on 3 cores |
 
-Every figure below is from the transistor schematic (xschem leaf netlists, junction areas on every MOS,
-estimated wire loads) and none is from an extracted layout. In every run the switches on sum, ta and tb
-are nMOS-only in an isolated p-well on vmid, and rst is a T-switch.
+The block benches run on the transistor schematic (xschem leaf netlists, junction areas on every MOS,
+the estimated wire loads that each bench carries). The benches of the core (the doubler of the offset run,
+core_settle and convert_ends) run on the extracted core drawn by layout/core.tcl, with the schematic
+comparators and bias bank around it. In every run the switches on sum, ta and tb are nMOS-only in an
+isolated p-well on vmid, and rst is a T-switch.
 
 ## Threshold budget
 
@@ -27,33 +29,32 @@ benches/doubler_fit.py). It holds twice the OTA's offset and the switches' charg
 both comparator thresholds alike. `make offset-run` runs the doubler bench in fast mode at tt over 30
 fixed-seed mismatch samples (seeds 1 to 30) and holds mean +- 3 sigma to the plan's 15 mV share.
 
-| Residue offset, 30 samples, tt, fast mode | Value |
+| Residue offset, 30 samples, tt, fast mode, extracted core | Value |
 |---|---|
-| mean | 2.40 mV |
-| sigma | 6.12 mV |
-| mean - 3 sigma | -15.96 mV |
-| mean + 3 sigma | 20.75 mV |
-| least and greatest sample | -9.94 mV, 14.04 mV |
+| mean | 1.79 mV |
+| sigma | 5.72 mV |
+| mean - 3 sigma | -15.37 mV |
+| mean + 3 sigma | 18.95 mV |
+| least and greatest sample | -12.01 mV, 13.53 mV |
 
-The row misses its 15 mV share by 5.75 mV. signoff notes that the operating point of the doubler bench
+The row misses its 15 mV share by 3.95 mV. signoff notes that the operating point of the doubler bench
 converged only through ngspice's transient fallback. The deck leaves its first frame, at vmid, out of the
-fit for that reason. The same samples give a doubling gain error of 0.064 % at worst.
+fit for that reason. The same samples give a doubling gain error of 0.074 % at worst. An earlier run on the
+schematic core (commit 752be7c) gave 2.40 mV mean and 6.12 mV sigma.
 
 The threshold error of each comparator adds the three terms at 3 sigma with the same sign:
 
 | Term | Comparator high | Comparator low | Run |
 |---|---|---|---|
-| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 18.85 mV | 15.49 mV | comparator rows, 30 samples at tt |
-| residue offset, worst end of mean +- 3 sigma | 20.75 mV | 20.75 mV | `make offset-run` |
+| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 18.78 mV | 15.36 mV | comparator rows, 30 samples at tt, CI run of commit 8cfb3ab |
+| residue offset, worst end of mean +- 3 sigma | 18.95 mV | 18.95 mV | `make offset-run` |
 | reference ladder error | 5.00 mV | 5.00 mV | plan allowance, not simulated |
-| total | 44.60 mV | 41.24 mV | |
+| total | 42.73 mV | 39.31 mV | |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV | |
 
-The thresholds keep 42.9 mV of the redundancy at worst. The residue offset takes more than its share, but
-the comparators take less than a third of their 60 mV, so the sum holds. The comparator figures come from
-`signoff sim signoff/semper_cycle.toml comparator --corner tt -j 3` on commit 60e7056 (50.9 CPU-minutes),
-which gave the same figures as the last whole sign-off run: comparator_high -8.27 to 18.85 mV (mean 5.29,
-sigma 4.52) and comparator_low -11.37 to 15.49 mV (mean 2.06, sigma 4.48).
+The thresholds keep 44.8 mV of the redundancy at worst. The residue offset takes more than its share, but
+the comparators take less than a third of their 60 mV, so the sum holds. The comparator figures are
+schematic: comparator_high -8.21 to 18.78 mV and comparator_low -11.29 to 15.36 mV.
 
 ## Crossings
 
@@ -123,14 +124,14 @@ Where a bench runs in both modes, its cell gives fast mode / slow mode. A single
 | ff_hot_low | comparator_resolve | time to resolve 1 mV: 3.62 ns | at most 10 ns | met | `make crossings` |
 | ss_hot_rc_low | comparator_resolve | time to resolve 1 mV: 5.74 ns | at most 10 ns | met | `make crossings` |
 | ff_hot_rc_high | comparator_resolve | time to resolve 1 mV: 3.60 ns | at most 10 ns | met | `make crossings` |
-| ss_cold | core_settle | step error: 0.00039 / 0.00016 % | at most 0.02 % | met | `make crossings` |
-| ff_hot_low | core_settle | step error: 0.00012 / 0.00120 % | at most 0.02 % | met | `make crossings` |
-| ss_hot_rc_low | core_settle | step error: 0.00035 / 0.00123 % | at most 0.02 % | met | `make crossings` |
-| ff_hot_rc_high | core_settle | step error: 0.00063 / 0.00108 % | at most 0.02 % | met | `make crossings` |
-| ss_cold | core_settle | summing node range: 0.518 to 0.930 V | 0.17 to 1.52 V | met | `make crossings` |
-| ff_hot_low | core_settle | summing node range: 0.521 to 1.052 V | 0.17 to 1.52 V | met | `make crossings` |
-| ss_hot_rc_low | core_settle | summing node range: 0.533 to 0.992 V | 0.17 to 1.52 V | met | `make crossings` |
-| ff_hot_rc_high | core_settle | summing node range: 0.512 to 1.157 V | 0.17 to 1.52 V | met | `make crossings` |
+| ss_cold | core_settle | step error: 0.00134 / 0.00634 % | at most 0.02 % | met | `make crossings` |
+| ff_hot_low | core_settle | step error: 0.00704 / 0.00448 % | at most 0.02 % | met | `make crossings` |
+| ss_hot_rc_low | core_settle | step error: 0.00251 / 0.00541 % | at most 0.02 % | met | `make crossings` |
+| ff_hot_rc_high | core_settle | step error: 0.00912 / 0.00422 % | at most 0.02 % | met | `make crossings` |
+| ss_cold | core_settle | summing node range: 0.513 to 0.925 V | 0.17 to 1.52 V | met | `make crossings` |
+| ff_hot_low | core_settle | summing node range: 0.539 to 1.041 V | 0.17 to 1.52 V | met | `make crossings` |
+| ss_hot_rc_low | core_settle | summing node range: 0.541 to 0.987 V | 0.17 to 1.52 V | met | `make crossings` |
+| ff_hot_rc_high | core_settle | summing node range: 0.531 to 1.116 V | 0.17 to 1.52 V | met | `make crossings` |
 | ss_cold | convert_ends | codes -125, -125, 124, 124; error 0.157 LSB | at most 1 LSB | met | `make crossings` |
 
 No block stops working at a crossing. The codes at the ends of the range are exactly floor(x/LSB), -125
@@ -169,17 +170,15 @@ the runs above meet the row at every crossing (doc/failures.md has the fix).
 ## Mismatch in the whole converter
 
 The row convert_mismatch in signoff/semper_cycle.toml runs the sixteen-level test at tt over four
-fixed-seed mismatch samples in CI. `signoff sim signoff/semper_cycle.toml convert --corner tt --samples 4
---schematic -j 3` on commit fe708c4 ran the nominal case and the four samples in 16.2 CPU-minutes (6.6
-minutes on 3 cores), with the schematic core.
+fixed-seed mismatch samples in CI, on the extracted core. The CI run of commit 8cfb3ab gave:
 
 | Run | convert.error_lsb | Common offset |
 |---|---|---|
-| nominal | 0.4950 LSB | -0.375 LSB |
-| sample 1 | 0.4750 LSB | 0.875 LSB |
-| sample 2 | 0.4950 LSB | 1.375 LSB |
-| sample 3 | 0.4925 LSB | 0.188 LSB |
-| sample 4 | 0.4800 LSB | -1.000 LSB |
+| nominal | 0.4775 LSB | -0.438 LSB |
+| sample 1 | 0.4775 LSB | -2.563 LSB |
+| sample 2 | 0.4950 LSB | -1.625 LSB |
+| sample 3 | 0.4925 LSB | 2.813 LSB |
+| sample 4 | 0.4925 LSB | -4.813 LSB |
 
-Mismatch moves the common offset by up to 1.4 LSB and the error after it by less than 0.02 LSB. The
-extracted core, which CI now uses for this row, was not run here.
+Mismatch moves the common offset by up to 4.8 LSB (13 mV, inside the residue offset's 3-sigma spread) and
+the error after it by less than 0.02 LSB.
