@@ -152,9 +152,10 @@ controller. Figures are from the CI run, taken as the wall time of each single-t
 | DRC, LVS, extraction and the layout fault |  | under 1 min |  |
 
 One extracted converter run (36 us of fast mode) took 5 min 22 s at ss_cold (`signoff sim ... convert
---samples 0`), under the 6 minutes allowed, and one extracted doubler run 50 s there. The whole CI run took 31.5 minutes of wall time and 235 CPU-minutes on 8 cores, under the
+--samples 0`), under the 6 minutes allowed, and one extracted doubler run 50 s there. The CI run (commit 8cfb3ab) took 31.5 minutes of wall time and 235 CPU-minutes on 8 cores, under the
 300 CPU-minutes allowed, and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/semper_cycle.toml.
+signoff/semper_cycle.toml. A second clean-clone run of commit a365e5c, which changed only documents and
+the runs outside CI, gave the same figures in 33.5 minutes and 249 CPU-minutes.
 
 ## Open items
 
