@@ -108,7 +108,8 @@ xlow sig thr clk low_p low_n vdd 0 comparator
 .save v(vin) v(vout)
 
 .control
-* A step of a twenty-fifth of a tick moves the fitted gain by under 0.001 % against a step five times finer.
+* A step of a twenty-fifth of a tick moved the fitted gain by at most 0.002 % against a step five times finer
+* (tt in fast mode, ff_hot in both modes), at about half the CPU.
 let per_tick = 25
 let step = tick / per_tick
 let stop = 7 * frame
