@@ -6,9 +6,9 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
+.PHONY: all netlists rtl model plots convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
 
-all: netlists rtl layout lvs-netlist
+all: netlists rtl model layout lvs-netlist
 
 # LEAF NETLISTS
 netlists: $(NETLISTS)
@@ -62,6 +62,13 @@ build/rtl/controller.vvp: rtl/controller.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ $<
 
+# REAL-NUMBER MODEL AND ITS TESTBENCH
+model: build/model/model_tb.vvp
+
+build/model/model_tb.vvp: rtl/controller.sv model/semper_model.sv model/model_tb.sv
+	@mkdir -p build/model
+	iverilog -g2012 -Wall -o $@ $^
+
 # MAIN JOB
 convert: all
 	$(SIM) convert --corner tt --samples 0
@@ -94,6 +101,13 @@ sig-kick: all
 
 crossings: all
 	signoff run runs/crossings.toml -j 3 --out build/runs/crossings
+
+# DATASHEET PLOTS
+# Read from the run folders of the last make signoff; matplotlib comes from the registry into build/.
+plots:
+	python3 -m venv build/plotenv
+	build/plotenv/bin/pip install --quiet matplotlib numpy
+	build/plotenv/bin/python doc/plots.py
 
 clean:
 	rm -rf build

@@ -28,8 +28,10 @@ rmode mode_s mode 50
 
 * INPUT
 * Conversion c converts level c - 1. The input moves in period 4 of the conversion before, while
-* no switch connects it to the core. Conversions start on clock edge 1 + 64 c in fast mode, 1 + 512 c in slow.
-.param tconv={64*tclk*(8-7*fast)} tmove={tstart+tclk+tconv*0.5625}
+* no switch connects it to the core. Reset is released through the controller's two-flop synchronizer,
+* so in fast mode conversion c starts on clock edge 3 + 64 c.
+.param first_edge=3
+.param tconv={64*tclk*(8-7*fast)} tmove={tstart+first_edge*tclk+tconv*0.5625}
 vin_src vin_s 0 pwl(0 {0.7-7.5*level_step}
 + {tmove+1*tconv} {0.7-7.5*level_step} {tmove+1*tconv+1n} {0.7-6.5*level_step}
 + {tmove+2*tconv} {0.7-6.5*level_step} {tmove+2*tconv+1n} {0.7-5.5*level_step}

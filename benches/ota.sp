@@ -127,5 +127,8 @@ let phase_margin_deg = 180 + phase_cross
 let crossover_mhz = crossover/1e6
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "crossover_mhz = $&crossover_mhz"
+
+* LOOP GAIN FOR THE DATASHEET
+wrdata ota_loop.txt loop_db loop_phase
 .endc
 .end

@@ -10,7 +10,7 @@ rdd vdd_s vdd 1
 
 * The first conversion after reset gives no code, so the average runs over the next two. The power
 * measure takes in valid_codes so that it fails when the converter gives no code.
-.param tfrom={tstart+tclk+tconv} tto={tstart+tclk+3*tconv}
+.param tfrom={tstart+first_edge*tclk+tconv} tto={tstart+first_edge*tclk+3*tconv}
 .tran 1n {tto+100n}
 .save v(valid) i(vdd_src)
 .meas tran valid_codes trig at={tfrom} targ v(valid) val=0.8 rise=2

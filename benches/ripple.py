@@ -20,7 +20,16 @@ def fixture_seconds(name):
     return float(found[1] + "e-9")
 
 
+def fixture_count(name):
+    """An integer .param of the converter fixture."""
+    found = re.search(rf"(?m)^\.param\b.*\b{name}=([0-9]+)\s*$", open(FIXTURE).read())
+    if not found:
+        raise ValueError(f"no integer .param {name} in {FIXTURE}")
+    return int(found[1])
+
+
 TCLK = fixture_seconds("tclk")
+FIRST_EDGE = fixture_count("first_edge")
 TSTART = fixture_seconds("tstart")
 TCONV = 64 * TCLK
 CONVERSIONS = 17
@@ -30,7 +39,7 @@ PERIODS = range(1, 8)
 
 
 def conversion_start(index):
-    return TSTART + TCLK + index * TCONV
+    return TSTART + FIRST_EDGE * TCLK + index * TCONV
 
 
 def sampling_instant(index, period=1):

@@ -33,14 +33,26 @@ module controller (
     output logic       valid
 );
 
+  // RESET SYNCHRONIZER
+  // rst_n clears every register at once but is released only on a clock edge, through two flops, so the
+  // prescaler and both counters leave reset on the same edge even when rst_n rises next to one.
+  logic [1:0] release_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) release_sync <= 2'b00;
+    else release_sync <= {release_sync[0], 1'b1};
+
+  assign reset_n = release_sync[1];
+
   // TICK PRESCALER
   logic [2:0] prescale;
   logic       tick;
 
   assign tick = fast || prescale == 3'd7;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) prescale <= 3'd0;
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) prescale <= 3'd0;
     else if (tick) prescale <= 3'd0;
     else prescale <= prescale + 3'd1;
 
@@ -56,8 +68,8 @@ module controller (
   assign next_period = next_tick == 3'd0 ? period + 3'd1 : period;
   assign starting    = tick && next_tick == 3'd0 && next_period == 3'd0;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       tick_count <= 3'd7;
       period     <= 3'd7;
     end else if (tick) begin
@@ -70,8 +82,8 @@ module controller (
   logic fresh;
   logic discard;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       fast    <= 1'b1;
       fresh   <= 1'b1;
       discard <= 1'b1;
@@ -92,8 +104,8 @@ module controller (
   assign capture = tick && next_tick == 3'd0;
   assign weight  = 9'sd128 >>> next_period;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       digit_up   <= 1'b0;
       digit_down <= 1'b0;
       sum        <= 9'sd0;
@@ -111,8 +123,8 @@ module controller (
 
   assign result = sum - 9'sd1 + {8'd0, cmp_lo};
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       code  <= 8'd0;
       valid <= 1'b0;
     end else begin
@@ -139,8 +151,8 @@ module controller (
   assign a_amplifies  = now_period[0];
   assign b_amplifies  = !first && !now_period[0];
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
       {strobe, rst, a_top, a_sum, a_fb, a_out, a_in, a_p, a_m, a_n} <= '0;
       {b_top, b_sum, b_fb, b_out, b_p, b_m, b_n} <= '0;
       {cmp_in, cmp_out, thr_q, thr_mid} <= '0;

@@ -113,7 +113,7 @@ def test_sampling_instants_are_tick_6():
     assert abs(ripple.sampling_instant(3) - (start + 14 * ripple.TCLK)) < 1e-15
     assert abs(ripple.sampling_instant(3, 1) - (start + 14 * ripple.TCLK)) < 1e-15
     assert abs(ripple.sampling_instant(3, 5) - (start + 46 * ripple.TCLK)) < 1e-15
-    assert abs(ripple.sampling_instant(3, 5) - 46 * 31.25e-9 - 41.25e-9 - 3 * 2e-6) < 1e-15
+    assert abs(ripple.sampling_instant(3, 5) - 46 * 31.25e-9 - 103.75e-9 - 3 * 2e-6) < 1e-15
 
 
 def test_measures_cover_every_sampling_instant():
