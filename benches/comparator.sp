@@ -69,8 +69,8 @@ xload_low_n low_n load_low_n vdd 0 load_inverter
 * strobe and a full reset as in the converter.
 compose thresholds values 0.7875 0.6125
 let span = 0.1024
-* Nine halvings of the 204.8 mV span leave 0.4 mV, far inside the 60 mV of the rows.
-let steps = 9
+* Eight halvings of the 204.8 mV span leave a bracket of 0.8 mV, far inside the 60 mV of the rows.
+let steps = 8
 let tick = 31.25e-9
 let stop = 10*tick
 let before_strobe = 9*tick - 1e-9

@@ -34,15 +34,16 @@ SINE_POINTS, SINE_CYCLES = 4096, 1031
 
 # NGSPICE RUNS
 def body(path):
-    """A deck without its title line or its own includes: the netlist from signoff holds every cell."""
+    """A deck without its title line, its own includes or its .end: the netlist from signoff holds every cell."""
     lines = open(path).read().splitlines()[1:]
-    return "\n".join(line for line in lines if not line.lower().startswith(".include"))
+    return "\n".join(line for line in lines if not line.lower().startswith(".include") and line.strip().lower() != ".end")
 
 
 def simulate(folder, name, title, text):
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     fast = float(os.environ["SIGNOFF_FAST"])
-    deck = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', f".param fast={fast:g}", text, ""])
+    # The last .param of a name wins in ngspice, so the mode comes after the deck's own default.
+    deck = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', text, f".param fast={fast:g}", ".end", ""])
     path = os.path.join(folder, name + ".cir")
     with open(path, "w") as handle:
         handle.write(deck)
