@@ -6,7 +6,7 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl model plots convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
+.PHONY: all netlists rtl model plots controller convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
 
 all: netlists rtl model layout lvs-netlist
 
@@ -68,6 +68,10 @@ model: build/model/model_tb.vvp
 build/model/model_tb.vvp: rtl/controller.sv model/semper_model.sv model/model_tb.sv
 	@mkdir -p build/model
 	iverilog -g2012 -Wall -o $@ $^
+
+# CONTROLLER BENCHES
+controller:
+	bash tb/run.sh
 
 # MAIN JOB
 convert: all
