@@ -6,7 +6,7 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl model plots controller convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
+.PHONY: all netlists rtl model plots controller fault-model convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
 
 all: netlists rtl model layout lvs-netlist
 
@@ -112,6 +112,14 @@ plots:
 	python3 -m venv build/plotenv
 	build/plotenv/bin/pip install --quiet matplotlib numpy
 	build/plotenv/bin/python doc/plots.py
+
+# The bias bank fault in a copy of the sources, with the model bench at the corner where it bites hardest.
+# The model's rows miss under the fault, so signoff sim exits 1 and make goes on.
+fault-model:
+	rm -rf build/fault_copy && mkdir -p build/fault_copy
+	git archive HEAD | tar -x -C build/fault_copy
+	cd build/fault_copy && patch -p1 < tests/faults/bias_diode_narrow.patch && $(MAKE) all
+	-cd build/fault_copy && signoff sim signoff/semper_cycle.toml model --corner ff_hot --samples 0 --at fast=1 -j 1 --out ../runs/fault_model
 
 clean:
 	rm -rf build

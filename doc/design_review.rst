@@ -18,15 +18,17 @@ later part says which part brings it.
      - serious
      - Seven ternary digits, then one binary decision at vmid taken by the low comparator with its
        threshold switched to vmid in period 7; code = M - 1 + b.
-     - ``make technique`` (vqp and vqn displaced by +-50 mV at tt); the model's directed case and
-       model_dnl come with the model.
+     - ``make technique`` (vqp and vqn displaced by +-50 mV at tt). tests/test_model.py: with the
+       high comparator 75 mV high, vmid + 2.5 mV gives code 0 and vmid + 2.8 mV gives 1, which is
+       floor(x/LSB) for both. model_dnl at every corner in both modes.
    * - Transistor codes carry the residue offset (2 Vos and charge injection, up to 5.5 LSB) that a
        model without offset lacks, so model and transistors disagree on raw codes.
      - serious
      - The model's agreement run takes the residue offset from the doubler fit and the nominal
        thresholds; the 3-sigma values serve DNL and INL only.
-     - The doubler bench prints doubler.offset_mv. model_agreement and the 5.47 mV unit test come with
-       the model.
+     - model_agreement at every corner in fast mode, which runs the sixteen levels on the extracted
+       core itself. tests/test_model.py: a 5.47 mV residue offset moves all sixteen codes by exactly
+       two.
    * - A two-pole loop at the locked 60 degrees leaves 0.16 % at tick 6, and slewing from 1.98 V at
        30 V/us takes 52 ns against 40 ns.
      - serious
@@ -53,7 +55,8 @@ later part says which part brings it.
      - serious
      - A configuration of kind analog for the core alone, holding doubler_gain on the extracted netlist
        in both modes at every corner, with the layout fault planted there.
-     - Comes with the layout; listed in signoff/pending until then.
+     - signoff/core.toml in the CI run: DRC, LVS and extraction pass, doubler_gain holds on the
+       extracted netlist, and the layout fault is caught by LVS.
    * - The comparator bench measured one comparator alone, so the kick of the first to decide was left
        out.
      - minor
@@ -82,7 +85,8 @@ later part says which part brings it.
    * - The first sixteen levels spanned only 0.405 to 0.995 V.
      - minor
      - Levels now span 0.385 to 1.015 V.
-     - convert; the ss_cold run at 0.36 and 1.04 V comes with the corner work.
+     - convert; ``make crossings`` converts 0.36 and 1.04 V at ss_cold on the extracted core to -125
+       and 124.
    * - A 1 MHz ripple phase-stepped by 1/16 of its period puts every edge on an even tick, so no edge
        falls shortly before a sampling instant (an edge 10 ns early leaves 9 mV on vout).
      - serious
@@ -94,7 +98,8 @@ later part says which part brings it.
      - serious
      - The model's DNL and INL runs add the 3-sigma residue offset from the doubler's mismatch
        samples and the 5 mV ladder error to the thresholds, in the worst combination of signs.
-     - Comes with the model; listed in signoff/pending.
+     - model_dnl and model_inl at every corner in both modes, in the worst of eight combinations of
+       signs. The bench also prints the DNL with the comparators at the rows' bound of 60 mV.
    * - In period 0 the OTA sits in unity feedback through rst with only the open switches on its
        output, and no committed bench measured that loop. A larger nulling resistance makes it
        cross again above 100 MHz with little or no margin.
@@ -190,3 +195,12 @@ later part says which part brings it.
        0.029 ohm/sq).
      - ta 3.2 ohm and tb 3.0 ohm from the switch port to the farthest unit, the summing strap
        7.2 ohm from a_sum to b_sum, all under 20 ohm (layout/core.tcl as drawn, vias left out).
+   * - rst_n released next to a clock edge could reach some of the controller's registers one
+       cycle before the others and leave the prescaler and the tick and period counters split.
+       Found by reading the controller; no run showed it.
+     - serious
+     - A two-flop synchronizer releases every register on one clock edge; assertion stays
+       asynchronous.
+     - The Icarus reset test releases rst_n at eleven offsets from -10 ns to +10 ns around the edge,
+       down to 1 ps, in both modes (controller_reset). The controller bench resets in the middle of a
+       conversion and checks that the next valid codes are right (controller_bench).

@@ -45,13 +45,19 @@ and bias bank around it) or from the schematic.
 | doubler_gain, 8 mismatch samples, both modes (both configurations) | 0.25 % | 0.1038 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
 | ota_gain, both modes | 66 dB | 69.87 dB | ss_cold, slow mode | schematic | CI run |
 | ota_phase_margin, both modes | 60 deg | 68.94 deg | ff_hot, fast mode | schematic | CI run |
-| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -8.2 to 18.8 mV | tt | schematic | CI run |
-| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.3 to 15.4 mV | tt | schematic | CI run |
+| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -8.1 to 18.7 mV | tt | schematic | CI run |
+| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.4 to 15.4 mV | tt | schematic | CI run |
 | power_fast | 900 uW | 289.5 uW | tt | extracted core | CI run |
 | power_slow | 150 uW | 47.1 uW | tt | extracted core | CI run |
-| model_dnl, model_inl, model_agreement, model_enob |  | not built |  |  |  |
-| controller_bench, controller_reset |  | not built |  |  |  |
-| flow_violations, flow_setup_slack, flow_hold_slack |  | not built |  |  |  |
+| model_dnl, both modes | 0.5 LSB | 0.063 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
+| model_inl, both modes | 0.75 LSB | 0.079 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
+| model_agreement, fast mode | 1 LSB | 1 LSB, met with no margin | every corner | model against the extracted core | CI run |
+| model_enob (stretch), both modes | 7.5 bits | 7.966 bits | tt, slow mode | model | CI run |
+| controller_bench | 0 failures | 0 of 10,288 codes | | Icarus, controller in the model | CI run |
+| controller_reset | 0 unknown | 0 | | Icarus, controller alone | CI run |
+| flow_violations | 0 | 0 (routing DRC and antenna) | | OpenROAD, sky130hd | CI run |
+| flow_setup_slack, 5 % derate | 0 ns | 7.259 ns | ss, 1.60 V, -40 C | OpenROAD, sky130hd | CI run |
+| flow_hold_slack, 5 % derate | 0 ns | 0.162 ns | ff, 1.95 V, -40 C | OpenROAD, sky130hd | CI run |
 
 The project's own rows, kept from the design review:
 
@@ -71,6 +77,7 @@ The project's own rows, kept from the design review:
 | tswitch_ron_cold, within 20 mV of vmid | 2 kOhm | 1.241 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tgate_ron_typical | 1 kOhm | 0.205 kOhm | tt | schematic | CI run |
 | comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 7.74 ns | ss_cold, 1.605 V | schematic | CI run |
+| noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (228 uV) | ff_hot, fast mode | schematic | CI run |
 
 The ripple rows count whole codes. The ripple bench also prints the largest disturbance of the stored
 residue at the sampling instants, referred to the input: 0.31 LSB under 1 MHz ripple (ff_hot) and
@@ -81,6 +88,59 @@ The RSD redundancy is shown by `make technique` on the extracted core at tt: wit
 by -50 mV the sixteen codes are those of the nominal thresholds (convert.error_lsb 0.4775 LSB), and with
 +50 mV one code moves by one (0.495 LSB). On the schematic core, +200 mV, past the 87.5 mV of redundancy,
 gave 25.65 LSB.
+
+## Model
+
+model/semper_model.sv is the analog path in real numbers around rtl/controller.sv itself: sampling at
+tick 6, the flip-around doubling with C2/C1, finite OTA gain and the settling left at tick 6, the
+residue offset, the reference levels with their ladder errors, and both comparators with their decision
+errors, including the last decision against vmid. The model bench (benches/model.py) first simulates at
+the run's corner and mode the OTA in the amplify state (gain and feedback factor, schematic), one doubler
+run of the extracted core (both pairs' slopes, pair A's intercept as the residue offset, and the share of
+the largest step left at tick 6) and the two comparators (nominal decision errors, to 3.2 mV). C2/C1 is
+what the measured slope leaves once the loop gain and the settling are taken out. It then runs the model
+in Icarus:
+
+- DNL and INL from every code edge, bracketed by a ramp of 1/4 LSB and narrowed to 1/256 LSB, with the
+  thresholds moved by their 3-sigma spread and 5 mV of ladder error and the residue offset by its 3-sigma
+  spread, in all eight combinations of signs. INL is taken against the end points.
+- The same with the comparators at the rows' bound of 60 mV, printed and gating nothing: 0.173 LSB of
+  DNL and 0.183 LSB of INL at worst (ss_cold, slow), so any comparator that meets its row is safe.
+- ENOB from a coherent 4096-point sine (1031 cycles, 0.98 of full scale).
+- In fast mode, the sixteen levels on the transistors (the extracted converter, one process) against the
+  model with the measured offset and nominal thresholds.
+
+The searches clock the controller in fast mode with the mode's own parameters, because the model's
+analog path has no time in it; the bench converts the sixteen levels in both sequences and stops if the
+codes differ. One bench run took 5.98 CPU-minutes at ss_cold in fast mode (the limit is 8) and about
+2 in slow mode (CI run). tests/test_model.py checks the model against a written-out conversion, the
+last-digit case (high comparator 75 mV high: vmid + 2.5 mV gives 0 and vmid + 2.8 mV gives 1, exactly
+floor(x/LSB)) and a 5.47 mV residue offset, which moves all sixteen codes by exactly two.
+
+## Controller
+
+The controller now releases reset through a two-flop synchronizer, so the prescaler and both counters
+always leave reset on the same clock edge.
+
+| Bench | What it checks | Result, CI run |
+|---|---|---|
+| tb/controller_tb.sv | every digit pattern in every period (including a high-but-not-low pair), over-range at both ends, mode changes and resets in the middle of a conversion, and 10,000 seeded random conversions in both modes against its own arithmetic | 0 failures in 10,288 codes, 18 s of CPU |
+| tb/reset_tb.sv | every output bit of the controller while reset is held and for three conversions after release, at eleven release offsets down to 1 ps from the edge, both modes | 0 unknown bits |
+| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, then OpenSTA at each Liberty corner alone | 0 violations, setup slack 7.259 ns (ss, -40 C), hold slack 0.162 ns (ff, -40 C), 3,211 um2 of cells, 132 s |
+
+The worst setup path is the output port fast; the longest register path (period to sum) has 19.8 ns of
+slack. The parasitics come from the flow's one nominal extraction at every corner.
+
+## Faults
+
+| Fault | Patch | Caught by | Figures |
+|---|---|---|---|
+| the bias bank's vbp diode drawn 4 um wide instead of 40 um | tests/faults/bias_diode_narrow.patch | ota_gain | ota_gain 42.3 dB at ff_hot, fast mode (69.9 dB clean at worst). The model at ff_hot, fast mode (make fault-model): INL 5.0 LSB, a missing code, ENOB 5.68 bits, where the clean CI run gives 0.037 LSB and 7.973 bits |
+| the tgate's pMOS gate on en_mid, one driver stage early | tests/faults/tgate_pmos_gate_early_stage.patch | tgate_ron_cold | 4,264 kOhm at ss_cold, 1.605 V |
+| d = +1 taken from cmp_hi alone, so a crossed pair reads +1 | tests/faults/crossed_pair_as_plus.patch | controller_bench | 38 failures |
+| C1A_2 strapped to c2a in the layout (signoff/core.toml) | tests/faults/c1a_unit_on_c2a.patch | lvs | LVS mismatch |
+
+Every fault passes its check in the CI run (faults 3 of 3 and 1 of 1).
 
 ## Drawn core
 
@@ -106,7 +166,7 @@ extraction keeps one device per finger. The sixteen transmission gates are two r
 
 `make offset-run` runs the doubler bench in fast mode at tt over 30 fixed-seed mismatch samples on the
 extracted core. The residue offset (the intercept of pair A's fit) is 1.79 mV mean and 5.72 mV sigma,
--15.37 to 18.95 mV at 3 sigma, which is over the plan's 15 mV share. Each comparator's threshold adds its
+-15.37 to 18.95 mV at 3 sigma, which is over the threshold budget's 15 mV share. Each comparator's threshold adds its
 decision error at 3 sigma with kickback (18.78 mV high, 15.36 mV low, comparator rows, 30 samples,
 schematic, CI run), the residue offset at 3 sigma and 5 mV of ladder error, all with the same sign:
 
@@ -134,40 +194,43 @@ doc/corners.md holds every figure and command.
 ## CPU
 
 Each converter run is its own ngspice process on one thread, because one process runs one d_cosim Icarus
-controller. Figures are from the CI run, taken as the wall time of each single-thread run on 8 cores.
+controller. Figures are from the CI run, taken as the time from each run's start to its log's last write,
+every run on one thread, 8 cores in all.
 
 | Bench | Runs | CPU | Longest run |
 |---|---|---|---|
-| convert (four corners and four mismatch samples at tt) | 8 | 32.5 min | 253 s |
-| ripple (a clean and a rippled process a corner) | 8 | 21.2 min | 165 s |
-| ripple_10mhz | 8 | 22.5 min | 196 s |
-| power | 2 | 4.0 min | 193 s |
-| doubler, signoff/semper_cycle.toml | 64 | 46.9 min | 53 s |
-| doubler, signoff/core.toml | 64 | 46.1 min | 50 s |
-| comparator | 30 | 41.0 min | 86 s |
-| core_settle | 9 | 11.7 min | 83 s |
-| reset_loop | 8 | 7.5 min | 79 s |
+| doubler, signoff/core.toml | 64 | 45.0 min | 52 s |
+| doubler, signoff/semper_cycle.toml | 64 | 44.6 min | 59 s |
+| comparator (30 samples at tt) | 30 | 35.4 min | 75 s |
+| model (block runs, the model, and the extracted converter in fast mode) | 8 | 32.0 min | 372 s |
+| convert (four corners and four mismatch samples at tt) | 8 | 31.4 min | 247 s |
+| ripple_10mhz (a clean and a rippled process a corner) | 4 | 22.8 min | 351 s |
+| ripple | 4 | 21.6 min | 330 s |
+| core_settle | 9 | 12.0 min | 85 s |
+| reset_loop | 8 | 6.8 min | 76 s |
+| power | 2 | 4.1 min | 204 s |
+| flow | 1 | 2.2 min | 132 s |
 | ota | 8 | 1.0 min | 14 s |
-| ota_headroom, ota_swing, tgate_ron, comparator_resolve, coupling | 12 | 0.6 min | 28 s |
-| DRC, LVS, extraction and the layout fault |  | under 1 min |  |
+| controller, noise, ota_headroom, ota_swing, tgate_ron, comparator_resolve, coupling | 19 | 1.0 min | 29 s |
+| DRC, LVS, extraction and the four faults |  | under 1 min |  |
 
-One extracted converter run (36 us of fast mode) took 5 min 22 s at ss_cold (`signoff sim ... convert
---samples 0`), under the 6 minutes allowed, and one extracted doubler run 50 s there. The CI run (commit 8cfb3ab) took 31.5 minutes of wall time and 235 CPU-minutes on 8 cores, under the
-300 CPU-minutes allowed, and ended in SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for
-signoff/semper_cycle.toml. A second clean-clone run of commit a365e5c, which changed only documents and
-the runs outside CI, gave the same figures in 33.5 minutes and 249 CPU-minutes.
+The CI run (commit 8f923da) took 35.2 minutes of wall time and 261.8 CPU-minutes (`/usr/bin/time` over
+`bash .ci/run`) on 8 cores, under the 300 CPU-minutes allowed, and ended in SIGNOFF PASS for both
+configurations. The comparator's search was cut from nine halvings to eight (a bracket of 0.8 mV against
+the rows' 60 mV) to make room for the model bench.
 
 ## Open items
 
-signoff/pending lists what is not met or not built, and CI prints it. The real-number model, the
-controller's self-checking and reset benches, the controller's OpenROAD flow, the two circuit faults and
-the logic fault, the noise estimate and the datasheet are not built yet, so their rows stand open. The
-residue offset of the 30-sample run exceeds its 15 mV share, though the threshold sum holds.
+signoff/pending lists what is not met, and CI prints it. Every row of both configurations is met. The
+residue offset of the 30-sample run exceeds the threshold budget's 15 mV share (18.95 mV at 3 sigma), though the
+threshold sum holds and the model's DNL and INL runs carry the whole 3-sigma offset. doc/datasheet.md
+collects the figures.
 
 ## Use
 
 The project needs the sign-off command `signoff` (version 1.6c), ngspice 45, xschem, Magic, Netgen,
-KLayout, Icarus Verilog 13 and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
+KLayout, Icarus Verilog 13, OpenROAD with Yosys and OpenROAD-flow-scripts (`$FLOW_HOME`, by default
+/opt/orfs/flow), Python 3 with NumPy, and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from
 `signoff run` is signed off; SIGNOFF OPEN means that every failure is on the list in signoff/pending.
 
 Two commands do all of the set-up on a fresh machine:
@@ -179,7 +242,10 @@ Two commands do all of the set-up on a fresh machine:
 
 Other targets: `make layout` (the drawn core, in build/layout), `make png` (its picture), `make technique`
 (the converter with vqp and vqn displaced by +50 mV and by -50 mV), `make unit` (tests of the measurement
-code), and the runs outside CI, `make offset-run`, `make crossings` and `make sig-kick`.
+code), `make controller` (the controller's two benches), and the runs outside CI, `make offset-run`,
+`make crossings`, `make sig-kick` and `make fault-model` (the bias bank fault with the model bench at
+ff_hot). `make plots` draws the datasheet's curves from the run folders of the last `make signoff`, with
+matplotlib installed from the registry into build/.
 
 ## Layout of the repository
 
@@ -189,8 +255,11 @@ code), and the runs outside CI, `make offset-run`, `make crossings` and `make si
 | spice/ | core.spice and semper_cycle.spice, the levels above the leaves |
 | layout/ | core.tcl for Magic, with a picture of the drawn core |
 | rtl/ | controller.sv |
+| model/ | semper_model.sv, the real-number model, and its testbench |
+| tb/ | the controller's self-checking testbench and reset test |
+| flow/ | OpenROAD flow configuration, SDC and the flow script |
 | benches/ | ngspice decks and their measurement scripts |
 | signoff/ | semper_cycle.toml, core.toml, the specification's limits, the open items |
 | runs/ | configurations of the runs outside CI |
-| tests/ | unit tests of the measurement code, with their cases, and the layout fault |
-| doc/ | design review findings, corner runs, design failure notes |
+| tests/ | unit tests of the measurement code and the model, with their cases, and the planted faults |
+| doc/ | datasheet and its plots (with doc/plots.py), design review findings, corner runs, design failure notes |

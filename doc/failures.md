@@ -84,3 +84,21 @@ capacitor over the OTA's tall row and the small OTA devices beside the input pai
 17,322 um2. The transmission gate then got its a and b ports over the devices, the second row of gates
 was mirrored onto the first row's vdd rail and n-well, and the small nMOS devices filled the spacing that
 rst's deep n-well must keep from the pair's n-well anyway. The core is now 14,876 um2.
+
+## Model decks ran slow mode in fast mode
+The model bench first put `.param fast` right after the run's header and ahead of the deck body. The
+decks carry their own `.param fast=1`, and in ngspice the last definition of a name wins, so the
+slow-mode block runs simulated the fast bias. The mode now goes after the body, as signoff's own run
+decks place it.
+
+## Transition search missed the bottom code edge
+The model's first ramp ran from 129 LSB below vmid. With the residue offset at its 3-sigma spread
+the transfer shifts by about 7 LSB, so edge -127 lay below the ramp's start and was never crossed. The
+ramp now covers 140 LSB on each side.
+
+## Circuit fault too gross for the model
+The first bias bank fault tied the vbn mirror's gate to vdd. The OTA's gain fell below its row, but in
+fast mode the OTA could no longer hold its output, the doubler's outputs left the 0 to 2 V range, and
+the model bench could take no parameters from it. The planted fault now narrows the vbp diode, which
+cuts the fast-mode gain to 42 dB at ff_hot while the doubler still works, so the model's figures move
+with it.

@@ -1,0 +1,166 @@
+# semper-cycle datasheet
+
+semper-cycle is an 8-bit cyclic RSD analog-to-digital converter on SKY130 for the telemetry channel of a
+power-management chip. It converts at 500 kS/s in fast mode, for fault response, or at 62.5 kS/s in a
+low-power housekeeping mode, from one 1.62 to 1.98 V supply between -40 and 125 C. The input is sampled
+in the first bit period, with no separate sample-and-hold, and each later period doubles the residue and
+subtracts +Vref, 0 or -Vref. Two comparators at vmid +- Vref/4 decide each digit, so their offsets land
+in the redundancy and not in the linearity. There is no trim.
+
+Every figure below names the run that made it and whether it comes from the extracted core (the drawn
+OTA, capacitor array and switches, with the schematic comparators and bias bank around them), from the
+schematic, or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit
+8f923da, which runs `signoff run` on signoff/semper_cycle.toml and signoff/core.toml.
+
+## Block diagram
+
+```
+                     vrefp  vmid  vrefn                 vqp   vqn/vmid
+                       |     |     |                     |       |
+ vin --[in switches]--+  doubler core  +--- vout ---[mux]--+-> comparator high --+
+                      |  pairs A and B |              ^    +-> comparator low  --+
+                      |  OTA, 21 sw.   |   vin -------+                          |
+                      +-------+--------+                                        v
+ ibias --> bias bank --vbias--+                     phases, strobe   controller (SystemVerilog)
+              ^ fast                                <-------------   clk, rst_n, mode in
+              +--------------------------------------------------   code[7:0], valid out
+```
+
+| Block | Contents |
+|---|---|
+| OTA | two-stage Miller OTA, low-Vt pMOS input pair with its well on the tail, cascoded second-stage load, nulling device that follows the mode |
+| Doubler array | C1A, C2A, C1B, C2B of two 0.5 pF cap_mim_m3_1 units each, common centroid, grounded dummy strips |
+| Switches | low-Vt transmission gates, nMOS-only switches on the summing node and top plates in an isolated p-well on vmid, a T-switch for the OTA reset |
+| Comparators | two StrongARM latches with low-Vt input pairs and NAND SR latches |
+| Bias bank | mirrors of ibias, the OTA current switched by eight with the mode |
+| Controller | tick prescaler, tick and period counters, phase decode, digit capture, RSD to two's complement, reset synchronizer |
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V | one supply for analog and logic |
+| vin | analog in | 0.35 to 1.05 V | input, sampled at tick 6 of period 0 |
+| vmid | analog in | 0.700 V | midpoint, top-plate level, last threshold |
+| vrefp, vrefn | analog in | 1.050 V, 0.350 V | vmid + Vref and vmid - Vref, Vref = 0.35 V |
+| vqp, vqn | analog in | 0.7875 V, 0.6125 V | comparator thresholds vmid + Vref/4 and vmid - Vref/4 |
+| ibias | analog in | 10 uA into the pin | reference current of the bias bank |
+| clk | digital in | 32 MHz | one tick a clock in fast mode, one tick every eight clocks in slow mode |
+| rst_n | digital in | | reset, active low, asserted at once and released on the clock |
+| mode | digital in | | 1 selects fast mode, 0 slow mode, taken at the start of each conversion |
+| code[7:0] | digital out | | two's complement, -128 to 127 |
+| valid | digital out | | high for one clock when a new code is presented |
+
+The code is floor((vin - vmid) / LSB) with LSB = 2 Vref / 256 = 2.734 mV, and -128 or 127 beyond the
+range. A conversion takes eight bit periods of eight ticks (2 us in fast mode, 16 us in slow mode). Its
+code is presented with valid as the next conversion starts. The first conversion after reset, and the one
+in which mode changes, present no valid, so sixteen codes take seventeen conversions.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| clock | | 32 | | MHz |
+| bias current into ibias | | 10 | | uA |
+| input vin | 0.35 | | 1.05 | V |
+| source impedance of vin, vqp, vqn | | 1 | | kOhm |
+| source impedance of vmid, vrefp, vrefn | | 50 | | Ohm |
+| supply ripple, 1 MHz or 10 MHz | | | 30 | mVpp |
+
+The sign-off corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high R and C), ss_hot (ss,
+1.62 V, 125 C, high R and C) and ff_hot (ff, 1.98 V, 125 C, low R and C).
+
+## Electrical characteristics
+
+Worst figure over the four corners and both modes unless a corner is named.
+
+| Parameter | Value | Limit | Where | From | Run |
+|---|---|---|---|---|---|
+| resolution | 8 bits, LSB 2.734 mV | | | | |
+| sixteen DC levels in fast mode, worst error after one common offset | 0.51 LSB | 1 LSB | ff_hot | extracted core | CI run |
+| the same with mismatch, 4 samples | 0.495 LSB | 1 LSB | tt, sample 2 | extracted core | CI run |
+| DNL, thresholds and residue offset at 3 sigma | 0.063 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
+| INL, end-point fit, same conditions | 0.079 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
+| ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.966 bits (least) | 7.5 bits (stretch) | tt, slow | model | CI run |
+| model against transistors, sixteen levels | 1 LSB on any code | 1 LSB | every corner, fast | model and extracted core | CI run |
+| code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted core | CI run |
+| code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | ss_cold | extracted core | CI run |
+| stored residue moved by 1 MHz ripple, referred to the input | 0.31 LSB | | ff_hot | extracted core | CI run |
+| doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
+| output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted core | CI run |
+| residue offset, 30 mismatch samples | mean 1.79 mV, sigma 5.72 mV | | tt, fast | extracted core | make offset-run |
+| OTA DC gain in the amplify state | 69.87 dB | 66 dB | ss_cold, slow | schematic | CI run |
+| OTA phase margin in the amplify state | 68.94 deg | 60 deg | ff_hot, fast | schematic | CI run |
+| feedback factor with the whole load on the summing node | 0.453 | 0.37 | ff_hot, fast | schematic | CI run |
+| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -8.1 to 18.7 mV | +-60 mV | tt | schematic | CI run |
+| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -11.4 to 15.4 mV | +-60 mV | tt | schematic | CI run |
+| comparator time to resolve 1 mV | 7.74 ns | 10 ns | ss_cold, 1.605 V | schematic | CI run |
+| input-referred noise, estimate | 0.083 LSB rms (228 uV) | 0.3 LSB | ff_hot, fast | schematic | CI run |
+
+The noise figure is an estimate: ngspice has no periodic noise analysis, so the OTA and switch noise comes
+from .noise in the amplify state and kT/C of the sampling pairs is added by hand. The model's DNL and INL
+carry the comparators' nominal decision errors at the corner plus their 3-sigma mismatch spread (13.5 and
+13.3 mV, from the comparator rows' 30 samples in the sign-off run of commit a365e5c; this CI run gives 13.4 mV
+for both), the measured residue offset plus its 3-sigma spread (17.2 mV,
+`make offset-run`, 30 samples at tt on the extracted core) and 5 mV of ladder error, in the worst of the
+eight combinations of signs. With the comparator errors at the rows' bound of 60 mV instead, the model
+gives |DNL| of 0.173 LSB and |INL| of 0.183 LSB at worst (ss_cold, slow), so every comparator that meets
+its row keeps the converter linear.
+
+## Power
+
+| Mode | Supply power at tt | Limit | ENOB (model, tt) | Energy per conversion step |
+|---|---|---|---|---|
+| fast, 500 kS/s | 289.5 uW | 900 uW | 7.970 bits | 2.31 pJ |
+| slow, 62.5 kS/s | 47.1 uW | 150 uW | 7.966 bits | 3.01 pJ |
+
+Power comes from the whole converter on the extracted core after reset, over two valid conversions at tt
+(power bench, CI run). The controller runs in ngspice through d_cosim and draws nothing there. The power budget
+allows about 30 uW for it at 32 MHz, which the table leaves out. The energy per conversion step is the Walden
+figure, P / (2^ENOB fs).
+
+## Area
+
+| Part | Area | Source |
+|---|---|---|
+| core (OTA, capacitor array, switches) | 14,876 um2 (96.9 x 153.6 um) | drawn, CELL.area_um2 of the LVS check, CI run |
+| controller | 3,211 um2 of standard cells, about 4,600 um2 placed at 70 % utilisation | cell area from the OpenROAD flow on sky130hd, CI run; the placed figure is an estimate |
+| two comparators | about 800 um2 | estimate, 31 small devices each |
+| bias bank | about 800 um2 | estimate, 169 um2 of gate |
+| total | about 21,000 um2 | estimate, against a budget of 25,000 um2 |
+
+![The drawn core](../layout/core.png)
+
+## Curves
+
+![Model transfer, DNL and INL at the worst corner](model_linearity.png)
+
+![Model spectrum](model_spectrum.png)
+
+![OTA loop gain in the amplify state](ota_loop.png)
+
+The loop gain falls below a few kHz because the bench's DC hold and, at 125 C, the junctions of the
+switches on the summing node load it there. The DC gain row reads the OTA's own gain, and the feedback
+factor is read on the capacitive plateau at 100 kHz.
+
+![Sixteen-level test under supply ripple](ripple.png)
+
+## A bank of channels on one reference
+
+We expect a bank of these channels to share vmid, vrefp, vrefn, vqp, vqn and ibias, with one clock and
+one mode pin, and to correct each channel's offset digitally.
+
+- Every channel switches its C2 capacitors (1 pF a pair) onto vrefp, vmid or vrefn at tick 1 of every
+  period, so each reference sees a charge step of up to 0.35 pC a channel a period. The bench's 50 Ohm
+  sources settle one channel in well under a tick. A bank needs the references buffered or decoupled so
+  that the step of N channels at once still settles by tick 6, or the channels staggered by a tick.
+- vqp and vqn feed only comparator gates through 1 kOhm, so they load the ladder lightly. The
+  comparators' kick returns through them, which the redundancy absorbs within 87.5 mV.
+- The residue offset differs from channel to channel (5.7 mV sigma at tt, about two codes), so a per-
+  channel offset register, measured with vin at vmid and subtracted from the code, removes it. Gain
+  mismatch between channels comes from C2/C1 and is below 0.1 % (doubler_gain row), under half a code at
+  full scale, so no gain correction is planned.
+- Each channel's bias bank takes its own 10 uA into ibias, from one output of a master mirror, so a
+  fault in one channel's OTA does not move another's current.
