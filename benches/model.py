@@ -13,6 +13,7 @@ import comparator_error  # noqa: E402
 import convert_error  # noqa: E402
 import doubler_fit  # noqa: E402
 import model_figures  # noqa: E402
+import ngspice_run  # noqa: E402
 
 VMID = 0.700
 
@@ -44,16 +45,7 @@ def simulate(folder, name, title, text):
     fast = float(os.environ["SIGNOFF_FAST"])
     # The last .param of a name wins in ngspice, so the mode comes after the deck's own default.
     deck = "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', text, f".param fast={fast:g}", ".end", ""])
-    path = os.path.join(folder, name + ".cir")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = open(log, errors="replace").read()
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-        raise RuntimeError(f"ngspice failed in {log}")
-    return text
+    return ngspice_run.run_deck(folder, name, deck)
 
 
 def figure(text, name):
@@ -69,7 +61,7 @@ def ota_run(root, folder):
 
 
 def doubler_run(root, folder):
-    """Slopes of both pairs, pair A's intercept and the share of the largest step still missing at tick 6."""
+    """Slopes and intercepts of both pairs and the share of the largest step still missing at tick 6."""
     deck = body(os.path.join(root, "benches", "doubler.sp"))
     settling = """
 echo "# output_tick6 output_tick8" > settling_points.txt
@@ -86,8 +78,9 @@ end
     simulate(folder, "doubler", "model block run: core doubling", deck)
     points = doubler_fit.read_points(os.path.join(folder, doubler_fit.POINTS_FILE))
     slope_a, intercept_a = doubler_fit.fit_line(points["A"])
-    slope_b, _ = doubler_fit.fit_line(points["B"])
-    return slope_a, slope_b, intercept_a, settling_error(open(os.path.join(folder, "settling_points.txt")).read())
+    slope_b, intercept_b = doubler_fit.fit_line(points["B"])
+    settling = settling_error(open(os.path.join(folder, "settling_points.txt")).read())
+    return (slope_a, slope_b), (intercept_a, intercept_b), settling
 
 
 def settling_error(text):
@@ -158,11 +151,12 @@ def run_model(root, folder, name, parameters, test, extra=()):
     return done.stdout
 
 
-def model_parameters(ota_gain, beta, slope_a, slope_b, offset, settling, errors):
+def model_parameters(ota_gain, beta, slopes, offsets, settling, errors):
     """The doubler's capacitor ratio is what the measured slope leaves once loop gain and settling are taken out."""
     loop = ota_gain * beta / (1 + ota_gain * beta) * (1 - settling)
     return {"ota_gain": ota_gain, "feedback_factor": beta, "settling_error": settling,
-            "ratio_a": slope_a / loop - 1, "ratio_b": slope_b / loop - 1, "residue_offset": offset,
+            "ratio_a": slopes[0] / loop - 1, "ratio_b": slopes[1] / loop - 1,
+            "offset_a": offsets[0], "offset_b": offsets[1],
             "error_high": errors["high"], "error_low": errors["low"], "error_mid": errors["low"]}
 
 
@@ -172,7 +166,8 @@ def displaced(nominal, high_error, low_error, signs):
     moved = dict(nominal)
     moved.update(error_high=high_error(high), error_low=low_error(low), error_mid=low_error(low),
                  vqp_error=high * LADDER, vqn_error=low * LADDER,
-                 residue_offset=nominal["residue_offset"] + offset * OFFSET_SPREAD)
+                 offset_a=nominal["offset_a"] + offset * OFFSET_SPREAD,
+                 offset_b=nominal["offset_b"] + offset * OFFSET_SPREAD)
     return moved
 
 
@@ -196,9 +191,9 @@ def main():
 
     # BLOCK RUNS
     ota_gain, beta = ota_run(root, folder)
-    slope_a, slope_b, offset, settling = doubler_run(root, folder)
+    slopes, offsets, settling = doubler_run(root, folder)
     errors = comparator_run(root, folder)
-    nominal = model_parameters(ota_gain, beta, slope_a, slope_b, offset, settling, errors)
+    nominal = model_parameters(ota_gain, beta, slopes, offsets, settling, errors)
     for key, value in nominal.items():
         print(f"parameter {key} = {value:.6g}")
 

@@ -2,12 +2,12 @@
 
 import os
 import re
-import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import convert_error  # noqa: E402
+import ngspice_run  # noqa: E402
 
 FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "converter_fixture.spice")
 
@@ -176,15 +176,7 @@ def deck(root, header, netlist, supply):
 
 
 def simulate(folder, name, text):
-    path = os.path.join(folder, name + ".cir")
-    with open(path, "w") as handle:
-        handle.write(text)
-    log = os.path.join(folder, name + ".log")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path], stdout=out, stderr=subprocess.STDOUT, cwd=folder)
-    text = open(log, errors="replace").read()
-    if done.returncode != 0 or re.search(r"(?m)^\s*(Error|error:)|Timestep too small|simulation\(s\) aborted", text):
-        raise RuntimeError(f"ngspice failed in {log}")
+    text = ngspice_run.run_deck(folder, name, text)
     return convert_error.read_codes(text), read_residues(text)
 
 

@@ -24,7 +24,8 @@ module semper_model (
   real ota_gain        = 1.0e9;   // DC gain, V/V
   real feedback_factor = 0.5;     // C1 over the whole summing-node capacitance
   real settling_error  = 0.0;     // share of the step still missing at tick 6
-  real residue_offset  = 0.0;     // volts added to every doubled residue
+  real offset_a        = 0.0;     // residue offset of each pair, volts added to every doubling
+  real offset_b        = 0.0;
 
   // COMPARATORS
   real error_high = 0.0;          // decision errors, volts
@@ -42,13 +43,14 @@ module semper_model (
 
   // FLIP-AROUND DOUBLING
   // vout - vmid = (1 + C2/C1) q - (C2/C1) (vsel - vmid), scaled by the loop gain T / (1 + T) and by
-  // the settling left at tick 6, plus the residue offset.
-  function automatic real doubled(input real stored, input real ratio, input logic p, input logic n);
+  // the settling left at tick 6, plus the pair's residue offset.
+  function automatic real doubled(input real stored, input real ratio, input real offset, input logic p,
+                                  input logic n);
     real selected, ideal, loop_gain;
     selected  = p ? vref + vrefp_error : n ? -vref + vrefn_error : 0.0;
     ideal     = (1.0 + ratio) * stored - ratio * selected;
     loop_gain = ota_gain * feedback_factor;
-    return ideal * loop_gain / (1.0 + loop_gain) * (1.0 - settling_error) + residue_offset;
+    return ideal * loop_gain / (1.0 + loop_gain) * (1.0 - settling_error) + offset;
   endfunction
 
   // ANALOG STATE
@@ -67,8 +69,8 @@ module semper_model (
   end
 
   always @(negedge clk) begin
-    if (a_sum) vout = vmid + doubled(stored_a, ratio_a, a_p, a_n);
-    else if (b_sum) vout = vmid + doubled(stored_b, ratio_b, b_p, b_n);
+    if (a_sum) vout = vmid + doubled(stored_a, ratio_a, offset_a, a_p, a_n);
+    else if (b_sum) vout = vmid + doubled(stored_b, ratio_b, offset_b, b_p, b_n);
     else if (rst) vout = vmid;
 
     // SAMPLING AT TICK 6

@@ -52,10 +52,10 @@ def test_last_digit_with_high_comparator_75_mv_high():
 
 
 def test_offset_of_two_codes():
-    # 5.47 mV is two codes; residue offsets add up over seven doublings to 127/128 of it, and no level
+    # 5.47 mV on both pairs is two codes; residue offsets add up over seven doublings to 127/128 of it, and no level
     # of the sixteen lies within 0.02 LSB above a code edge, so every code moves by exactly two
     plain = convert_folder(SIXTEEN)
-    moved = convert_folder(SIXTEEN, "+residue_offset=0.00547")
+    moved = convert_folder(SIXTEEN, "+offset_a=0.00547", "+offset_b=0.00547")
     return [b - a for a, b in zip(plain, moved)] == [2] * 16
 
 
@@ -73,24 +73,24 @@ def test_thresholds_beyond_the_redundancy_break_codes():
     return convert_folder(inputs, "+error_high=0.12") != ideal(inputs)
 
 
-def reference(value, ratio_a, ratio_b, offset, error_high, error_low):
+def reference(value, ratios, offsets, error_high, error_low):
     """The cyclic conversion written out: seven ternary digits, then the low comparator at vmid (error_mid = error_low)."""
     vref, sum_digits, residue = 0.35, 0, value
     for period in range(1, 8):
         digit = (residue > vref / 4 + error_high) - (residue <= -vref / 4 + error_low)
         sum_digits += digit * 2 ** (7 - period)
-        ratio = ratio_a if period % 2 else ratio_b
-        residue = (1 + ratio) * residue - ratio * digit * vref + offset
+        pair = 0 if period % 2 else 1
+        residue = (1 + ratios[pair]) * residue - ratios[pair] * digit * vref + offsets[pair]
     return sum_digits - 1 + (residue > error_low)
 
 
 def test_against_written_out_conversion():
     inputs = [0.0011 * step - 0.3437 for step in range(0, 625, 3)]
-    for ratio_a, ratio_b, offset, high, low in ((1.01, 0.99, 0.0, 0.0, 0.0), (1.0, 1.004, 0.003, 0.04, -0.03),
-                                                  (0.995, 0.995, -0.002, -0.05, 0.06)):
-        codes = convert_folder(inputs, f"+ratio_a={ratio_a}", f"+ratio_b={ratio_b}", f"+residue_offset={offset}",
-                               f"+error_high={high}", f"+error_low={low}", f"+error_mid={low}")
-        expected = [reference(value, ratio_a, ratio_b, offset, high, low) for value in inputs]
+    for ratios, offsets, high, low in (((1.01, 0.99), (0.0, 0.0), 0.0, 0.0), ((1.0, 1.004), (0.003, -0.001), 0.04, -0.03),
+                                       ((0.995, 0.995), (-0.002, 0.0025), -0.05, 0.06)):
+        codes = convert_folder(inputs, f"+ratio_a={ratios[0]}", f"+ratio_b={ratios[1]}", f"+offset_a={offsets[0]}",
+                               f"+offset_b={offsets[1]}", f"+error_high={high}", f"+error_low={low}", f"+error_mid={low}")
+        expected = [reference(value, ratios, offsets, high, low) for value in inputs]
         if codes != expected:
             print([(value, a, b) for value, a, b in zip(inputs, codes, expected) if a != b][:5])
             return False

@@ -136,10 +136,11 @@ def test_garbled_settling_fails():
 
 def test_ratio_from_slope():
     errors = {"high": 0.01, "low": -0.02}
-    ideal = model.model_parameters(1e12, 0.5, 2.0, 2.0, 0.0, 0.0, errors)
+    ideal = model.model_parameters(1e12, 0.5, (2.0, 2.0), (0.001, -0.002), 0.0, errors)
     assert abs(ideal["ratio_a"] - 1.0) < 1e-9
+    assert ideal["offset_a"] == 0.001 and ideal["offset_b"] == -0.002
     # a loop gain of 1000 and 0.1 % left unsettled take 0.2 % off a slope of 2
-    lossy = model.model_parameters(2000.0, 0.5, 2.0 * 1000 / 1001 * 0.999, 1.996, 0.0, 0.001, errors)
+    lossy = model.model_parameters(2000.0, 0.5, (2.0 * 1000 / 1001 * 0.999, 1.996), (0.0, 0.0), 0.001, errors)
     assert abs(lossy["ratio_a"] - 1.0) < 1e-9
     assert lossy["ratio_b"] < lossy["ratio_a"]
     assert lossy["error_mid"] == -0.02

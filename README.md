@@ -96,14 +96,14 @@ tick 6, the flip-around doubling with C2/C1, finite OTA gain and the settling le
 residue offset, the reference levels with their ladder errors, and both comparators with their decision
 errors, including the last decision against vmid. The model bench (benches/model.py) first simulates at
 the run's corner and mode the OTA in the amplify state (gain and feedback factor, schematic), one doubler
-run of the extracted core (both pairs' slopes, pair A's intercept as the residue offset, and the share of
-the largest step left at tick 6) and the two comparators (nominal decision errors, to 3.2 mV). C2/C1 is
+run of the extracted core (both pairs' slopes, their intercepts as each pair's residue offset, and the
+share of the largest step left at tick 6) and the two comparators (nominal decision errors, to 3.2 mV). C2/C1 is
 what the measured slope leaves once the loop gain and the settling are taken out. It then runs the model
 in Icarus:
 
 - DNL and INL from every code edge, bracketed by a ramp of 1/4 LSB and narrowed to 1/256 LSB, with the
-  thresholds moved by their 3-sigma spread and 5 mV of ladder error and the residue offset by its 3-sigma
-  spread, in all eight combinations of signs. INL is taken against the end points.
+  thresholds moved by their 3-sigma spread and 5 mV of ladder error and both residue offsets by the
+  3-sigma spread of the offset run, in all eight combinations of signs. INL is taken against the end points.
 - The same with the comparators at the rows' bound of 60 mV, printed and gating nothing: 0.173 LSB of
   DNL and 0.183 LSB of INL at worst (ss_cold, slow), so any comparator that meets its row is safe.
 - ENOB from a coherent 4096-point sine (1031 cycles, 0.98 of full scale).
@@ -115,7 +115,7 @@ analog path has no time in it; the bench converts the sixteen levels in both seq
 codes differ. One bench run took 5.98 CPU-minutes at ss_cold in fast mode (the limit is 8) and about
 2 in slow mode (CI run). tests/test_model.py checks the model against a written-out conversion, the
 last-digit case (high comparator 75 mV high: vmid + 2.5 mV gives 0 and vmid + 2.8 mV gives 1, exactly
-floor(x/LSB)) and a 5.47 mV residue offset, which moves all sixteen codes by exactly two.
+floor(x/LSB)) and a 5.47 mV residue offset on both pairs, which moves all sixteen codes by exactly two.
 
 ## Controller
 

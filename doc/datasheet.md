@@ -103,7 +103,7 @@ The noise figure is an estimate: ngspice has no periodic noise analysis, so the 
 from .noise in the amplify state and kT/C of the sampling pairs is added by hand. The model's DNL and INL
 carry the comparators' nominal decision errors at the corner plus their 3-sigma mismatch spread (13.5 and
 13.3 mV, from the comparator rows' 30 samples in the sign-off run of commit a365e5c; this CI run gives 13.4 mV
-for both), the measured residue offset plus its 3-sigma spread (17.2 mV,
+for both), each pair's measured residue offset plus the 3-sigma spread of the offset run (17.2 mV,
 `make offset-run`, 30 samples at tt on the extracted core) and 5 mV of ladder error, in the worst of the
 eight combinations of signs. With the comparator errors at the rows' bound of 60 mV instead, the model
 gives |DNL| of 0.173 LSB and |INL| of 0.183 LSB at worst (ss_cold, slow), so every comparator that meets
