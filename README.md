@@ -52,7 +52,7 @@ and bias bank around it) or from the schematic.
 | model_dnl, both modes | 0.5 LSB | 0.063 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
 | model_inl, both modes | 0.75 LSB | 0.079 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
 | model_agreement, fast mode | 1 LSB | 1 LSB, met with no margin | every corner | model against the extracted core | CI run |
-| model_enob (stretch), both modes | 7.5 bits | 7.966 bits | tt, slow mode | model | CI run |
+| model_enob (stretch), both modes | 7.5 bits | 7.966 bits | ff_hot, slow mode | model | CI run |
 | controller_bench | 0 failures | 0 of 10,288 codes | | Icarus, controller in the model | CI run |
 | controller_reset | 0 unknown | 0 | | Icarus, controller alone | CI run |
 | flow_violations | 0 | 0 (routing DRC and antenna) | | OpenROAD, sky130hd | CI run |
@@ -104,15 +104,15 @@ in Icarus:
 - DNL and INL from every code edge, bracketed by a ramp of 1/4 LSB and narrowed to 1/256 LSB, with the
   thresholds moved by their 3-sigma spread and 5 mV of ladder error and both residue offsets by the
   3-sigma spread of the offset run, in all eight combinations of signs. INL is taken against the end points.
-- The same with the comparators at the rows' bound of 60 mV, printed and gating nothing: 0.173 LSB of
-  DNL and 0.183 LSB of INL at worst (ss_cold, slow), so any comparator that meets its row is safe.
+- The same with the comparators at the rows' bound of 60 mV, printed and gating nothing: 0.165 LSB of
+  DNL and 0.184 LSB of INL at worst (ss_cold, slow), so any comparator that meets its row is safe.
 - ENOB from a coherent 4096-point sine (1031 cycles, 0.98 of full scale).
 - In fast mode, the sixteen levels on the transistors (the extracted converter, one process) against the
   model with the measured offset and nominal thresholds.
 
 The searches clock the controller in fast mode with the mode's own parameters, because the model's
 analog path has no time in it; the bench converts the sixteen levels in both sequences and stops if the
-codes differ. One bench run took 5.98 CPU-minutes at ss_cold in fast mode (the limit is 8) and about
+codes differ. One bench run took 5.60 CPU-minutes at ss_cold in fast mode (the limit is 8) and about
 2 in slow mode (CI run). tests/test_model.py checks the model against a written-out conversion, the
 last-digit case (high comparator 75 mV high: vmid + 2.5 mV gives 0 and vmid + 2.8 mV gives 1, exactly
 floor(x/LSB)) and a 5.47 mV residue offset on both pairs, which moves all sixteen codes by exactly two.
@@ -124,9 +124,9 @@ always leave reset on the same clock edge.
 
 | Bench | What it checks | Result, CI run |
 |---|---|---|
-| tb/controller_tb.sv | every digit pattern in every period (including a high-but-not-low pair), over-range at both ends, mode changes and resets in the middle of a conversion, and 10,000 seeded random conversions in both modes against its own arithmetic | 0 failures in 10,288 codes, 18 s of CPU |
+| tb/controller_tb.sv | every digit pattern in every period (including a high-but-not-low pair), over-range at both ends, mode changes and resets in the middle of a conversion, and 10,000 seeded random conversions in both modes against its own arithmetic | 0 failures in 10,288 codes, 15 s of CPU |
 | tb/reset_tb.sv | every output bit of the controller while reset is held and for three conversions after release, at eleven release offsets down to 1 ps from the edge, both modes | 0 unknown bits |
-| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, then OpenSTA at each Liberty corner alone | 0 violations, setup slack 7.259 ns (ss, -40 C), hold slack 0.162 ns (ff, -40 C), 3,211 um2 of cells, 132 s |
+| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, then OpenSTA at each Liberty corner alone | 0 violations, setup slack 7.259 ns (ss, -40 C), hold slack 0.162 ns (ff, -40 C), 3,211 um2 of cells, 135 s |
 
 The worst setup path is the output port fast; the longest register path (period to sum) has 19.8 ns of
 slack. The parasitics come from the flow's one nominal extraction at every corner.
@@ -199,22 +199,22 @@ every run on one thread, 8 cores in all.
 
 | Bench | Runs | CPU | Longest run |
 |---|---|---|---|
-| doubler, signoff/core.toml | 64 | 45.0 min | 52 s |
-| doubler, signoff/semper_cycle.toml | 64 | 44.6 min | 59 s |
-| comparator (30 samples at tt) | 30 | 35.4 min | 75 s |
-| model (block runs, the model, and the extracted converter in fast mode) | 8 | 32.0 min | 372 s |
-| convert (four corners and four mismatch samples at tt) | 8 | 31.4 min | 247 s |
-| ripple_10mhz (a clean and a rippled process a corner) | 4 | 22.8 min | 351 s |
-| ripple | 4 | 21.6 min | 330 s |
-| core_settle | 9 | 12.0 min | 85 s |
-| reset_loop | 8 | 6.8 min | 76 s |
-| power | 2 | 4.1 min | 204 s |
-| flow | 1 | 2.2 min | 132 s |
-| ota | 8 | 1.0 min | 14 s |
+| doubler, signoff/core.toml | 64 | 44.4 min | 51 s |
+| doubler, signoff/semper_cycle.toml | 64 | 43.7 min | 46 s |
+| comparator (30 samples at tt) | 30 | 33.9 min | 71 s |
+| convert (four corners and four mismatch samples at tt) | 8 | 32.3 min | 258 s |
+| model (block runs, the model, and the extracted converter in fast mode) | 8 | 29.6 min | 345 s |
+| ripple_10mhz (a clean and a rippled process a corner) | 4 | 20.6 min | 321 s |
+| ripple | 4 | 20.3 min | 312 s |
+| core_settle | 9 | 11.3 min | 82 s |
+| reset_loop | 8 | 6.6 min | 73 s |
+| power | 2 | 3.8 min | 190 s |
+| flow | 1 | 2.3 min | 135 s |
+| ota | 8 | 1.0 min | 13 s |
 | controller, noise, ota_headroom, ota_swing, tgate_ron, comparator_resolve, coupling | 19 | 1.0 min | 29 s |
 | DRC, LVS, extraction and the four faults |  | under 1 min |  |
 
-The CI run (commit 8f923da) took 35.2 minutes of wall time and 261.8 CPU-minutes (`/usr/bin/time` over
+The CI run (commit a740735) took 34.6 minutes of wall time and 252.5 CPU-minutes (`/usr/bin/time` over
 `bash .ci/run`) on 8 cores, under the 300 CPU-minutes allowed, and ended in SIGNOFF PASS for both
 configurations. The comparator's search was cut from nine halvings to eight (a bracket of 0.8 mV against
 the rows' 60 mV) to make room for the model bench.

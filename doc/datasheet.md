@@ -10,7 +10,7 @@ in the redundancy and not in the linearity. There is no trim.
 Every figure below names the run that made it and whether it comes from the extracted core (the drawn
 OTA, capacitor array and switches, with the schematic comparators and bias bank around them), from the
 schematic, or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit
-8f923da, which runs `signoff run` on signoff/semper_cycle.toml and signoff/core.toml.
+a740735, which runs `signoff run` on signoff/semper_cycle.toml and signoff/core.toml.
 
 ## Block diagram
 
@@ -83,7 +83,7 @@ Worst figure over the four corners and both modes unless a corner is named.
 | the same with mismatch, 4 samples | 0.495 LSB | 1 LSB | tt, sample 2 | extracted core | CI run |
 | DNL, thresholds and residue offset at 3 sigma | 0.063 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
 | INL, end-point fit, same conditions | 0.079 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
-| ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.966 bits (least) | 7.5 bits (stretch) | tt, slow | model | CI run |
+| ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.966 bits (least) | 7.5 bits (stretch) | ff_hot, slow | model | CI run |
 | model against transistors, sixteen levels | 1 LSB on any code | 1 LSB | every corner, fast | model and extracted core | CI run |
 | code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted core | CI run |
 | code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | ss_cold | extracted core | CI run |
@@ -106,15 +106,15 @@ carry the comparators' nominal decision errors at the corner plus their 3-sigma 
 for both), each pair's measured residue offset plus the 3-sigma spread of the offset run (17.2 mV,
 `make offset-run`, 30 samples at tt on the extracted core) and 5 mV of ladder error, in the worst of the
 eight combinations of signs. With the comparator errors at the rows' bound of 60 mV instead, the model
-gives |DNL| of 0.173 LSB and |INL| of 0.183 LSB at worst (ss_cold, slow), so every comparator that meets
+gives |DNL| of 0.165 LSB and |INL| of 0.184 LSB at worst (ss_cold, slow), so every comparator that meets
 its row keeps the converter linear.
 
 ## Power
 
 | Mode | Supply power at tt | Limit | ENOB (model, tt) | Energy per conversion step |
 |---|---|---|---|---|
-| fast, 500 kS/s | 289.5 uW | 900 uW | 7.970 bits | 2.31 pJ |
-| slow, 62.5 kS/s | 47.1 uW | 150 uW | 7.966 bits | 3.01 pJ |
+| fast, 500 kS/s | 289.5 uW | 900 uW | 7.971 bits | 2.31 pJ |
+| slow, 62.5 kS/s | 47.1 uW | 150 uW | 7.971 bits | 3.00 pJ |
 
 Power comes from the whole converter on the extracted core after reset, over two valid conversions at tt
 (power bench, CI run). The controller runs in ngspice through d_cosim and draws nothing there. The power budget
