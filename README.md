@@ -135,7 +135,7 @@ slack. The parasitics come from the flow's one nominal extraction at every corne
 
 | Fault | Patch | Caught by | Figures |
 |---|---|---|---|
-| the bias bank's vbp diode drawn 4 um wide instead of 40 um | tests/faults/bias_diode_narrow.patch | ota_gain | ota_gain 42.3 dB at ff_hot, fast mode (69.9 dB clean at worst). The model at ff_hot, fast mode (make fault-model): INL 5.0 LSB, a missing code, ENOB 5.68 bits, where the clean CI run gives 0.037 LSB and 7.973 bits |
+| the bias bank's vbp diode drawn 4 um wide instead of 40 um | tests/faults/bias_diode_narrow.patch | ota_gain | ota_gain 42.3 dB at ff_hot, fast mode (69.9 dB clean at worst). The model at ff_hot, fast mode (make fault-model, run on the sources of 8f923da, whose model took one residue offset for both pairs): INL 5.0 LSB, a missing code, ENOB 5.68 bits, where the clean CI run gives 0.037 LSB and 7.972 bits |
 | the tgate's pMOS gate on en_mid, one driver stage early | tests/faults/tgate_pmos_gate_early_stage.patch | tgate_ron_cold | 4,264 kOhm at ss_cold, 1.605 V |
 | d = +1 taken from cmp_hi alone, so a crossed pair reads +1 | tests/faults/crossed_pair_as_plus.patch | controller_bench | 38 failures |
 | C1A_2 strapped to c2a in the layout (signoff/core.toml) | tests/faults/c1a_unit_on_c2a.patch | lvs | LVS mismatch |
