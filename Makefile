@@ -114,12 +114,14 @@ plots:
 	build/plotenv/bin/python doc/plots.py
 
 # The bias bank fault in a copy of the sources, with the model bench at the corner where it bites hardest.
-# The model's rows miss under the fault, so signoff sim exits 1 and make goes on.
+# The model's rows miss under the fault, so signoff sim exits 1; the target holds only that model_inl was
+# measured and missed, so a crash or an unmeasured row still stops it.
 fault-model:
-	rm -rf build/fault_copy && mkdir -p build/fault_copy
+	rm -rf build/fault_copy && mkdir -p build/fault_copy build/runs
 	git archive HEAD | tar -x -C build/fault_copy
 	cd build/fault_copy && patch -p1 < tests/faults/bias_diode_narrow.patch && $(MAKE) all
-	-cd build/fault_copy && signoff sim signoff/semper_cycle.toml model --corner ff_hot --samples 0 --at fast=1 -j 1 --out ../runs/fault_model
+	cd build/fault_copy && { signoff sim signoff/semper_cycle.toml model --corner ff_hot --samples 0 --at fast=1 -j 1 --out ../runs/fault_model > ../runs/fault_model.log 2>&1; cat ../runs/fault_model.log; }
+	grep -q '^row model_inl, missed' build/runs/fault_model.log
 
 clean:
 	rm -rf build
