@@ -18,25 +18,30 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o build/xschem $<
 	@grep -q '^\*\*\.subckt $*\b' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
-# DRAWN CORE
-# The layout script writes build/layout/core.mag (with its subcells) and core.gds.
+# DRAWN CELLS
+# Each layout script runs in its own folder under build/layout (subcells, generator cells and logs) and
+# its GDS is copied up to build/layout/CELL.gds, which the configurations read.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_LEAVES := ota cap_array tgate nswitch tswitch
+DRAWN := core
 
-layout: build/layout/core.gds
+layout: $(DRAWN:%=build/layout/%.gds)
 
-png: layout/core.png
+png: $(DRAWN:%=layout/%.png)
 
-build/layout/core.gds: layout/core.tcl
-	rm -rf build/layout && mkdir -p build/layout
-	cd build/layout && CORE_PASS=1 magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > pass1.log 2>&1 || { tail -30 pass1.log; exit 1; }
-	@grep -q '^tracks counted' build/layout/pass1.log || { tail -30 build/layout/pass1.log; exit 1; }
-	cd build/layout && rm -rf devices && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl < /dev/null > core.log 2>&1 || { tail -30 core.log; exit 1; }
-	@grep -q '^core written' build/layout/core.log || { tail -30 build/layout/core.log; exit 1; }
+# The core script runs twice: the first pass counts the channel tracks that the second one draws.
+build/layout/core.gds: layout/core.tcl layout/basics.tcl
+	rm -rf build/layout/core && mkdir -p build/layout/core
+	cd build/layout/core && CORE_PASS=1 $(MAGIC) ../../../layout/core.tcl < /dev/null > pass1.log 2>&1 || { tail -30 pass1.log; exit 1; }
+	@grep -q '^tracks counted' build/layout/core/pass1.log || { tail -30 build/layout/core/pass1.log; exit 1; }
+	cd build/layout/core && rm -rf devices && $(MAGIC) ../../../layout/core.tcl < /dev/null > core.log 2>&1 || { tail -30 core.log; exit 1; }
+	@grep -q '^core written' build/layout/core/core.log || { tail -30 build/layout/core/core.log; exit 1; }
+	cp build/layout/core/core.gds $@
 
-# Picture of the drawn core, committed beside the script
-layout/core.png: build/layout/core.gds layout/core_png.py
-	klayout -zz -r layout/core_png.py
+# Pictures of the drawn cells, committed beside their scripts
+layout/%.png: build/layout/%.gds layout/png.py
+	klayout -zz -rd cell=$* -r layout/png.py
 
 # Schematic netlist of the core for LVS: the leaf netlists as subcircuits, then spice/core.spice.
 lvs-netlist: build/core/core.spice build/core/surroundings.spice

@@ -1,8 +1,8 @@
-# Render build/layout/core.gds to layout/core.png: klayout -zz -r layout/core_png.py
+# Render build/layout/CELL.gds to layout/CELL.png: klayout -zz -rd cell=CELL -r layout/png.py
 import pya
 
 view = pya.LayoutView()
-view.load_layout("build/layout/core.gds", 0)
+view.load_layout(f"build/layout/{cell}.gds", 0)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
@@ -23,4 +23,8 @@ while not it.at_end():
     view.set_layer_properties(it, lp)
     it.next()
 view.zoom_fit()
-view.save_image("layout/core.png", 760, 1000)
+
+# Picture at the cell's own aspect, 1000 pixels on its longer side
+box = view.active_cellview().cell.dbbox()
+scale = 1000.0 / max(box.width(), box.height())
+view.save_image(f"layout/{cell}.png", max(200, int(box.width() * scale)), max(200, int(box.height() * scale)))
