@@ -3,7 +3,7 @@ semper-cycle conversions at both ends of the input range
 .param fast=1
 .param low_level=0.36 high_level=1.04
 .param tclk=31.25n tstart=10n
-.param tconv={64*tclk*(8-7*fast)} tmove={tstart+3*tclk+tconv*0.5625}
+.param tconv={64*tclk*(8-7*fast)} tmove={tstart+3*tclk+tconv*0.5625+tclk/4}
 .csparam tconv={tconv}
 .csparam low_level={low_level}
 .csparam high_level={high_level}

@@ -30,8 +30,10 @@ rmode mode_s mode 50
 * Conversion c converts level c - 1. The input moves in period 4 of the conversion before, while
 * no switch connects it to the core. Reset is released through the controller's two-flop synchronizer,
 * so in fast mode conversion c starts on clock edge 3 + 64 c.
+* The steps lie a quarter clock after an edge. A step on an edge is a second breakpoint at the same
+* instant, and late in a slow-mode run the two fall within the time resolution (timestep too small).
 .param first_edge=3
-.param tconv={64*tclk*(8-7*fast)} tmove={tstart+first_edge*tclk+tconv*0.5625}
+.param tconv={64*tclk*(8-7*fast)} tmove={tstart+first_edge*tclk+tconv*0.5625+tclk/4}
 vin_src vin_s 0 pwl(0 {0.7-7.5*level_step}
 + {tmove+1*tconv} {0.7-7.5*level_step} {tmove+1*tconv+1n} {0.7-6.5*level_step}
 + {tmove+2*tconv} {0.7-6.5*level_step} {tmove+2*tconv+1n} {0.7-5.5*level_step}

@@ -11,9 +11,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import comparator_error  # noqa: E402
 import convert_error  # noqa: E402
+import converter_deck  # noqa: E402
 import doubler_fit  # noqa: E402
 import model_figures  # noqa: E402
 import ngspice_run  # noqa: E402
+import ripple  # noqa: E402
 
 VMID = 0.700
 
@@ -31,6 +33,7 @@ ROW_BOUND = 0.060
 COMPARATOR_SPAN, COMPARATOR_HALVINGS = 0.0512, 4
 
 SINE_POINTS, SINE_CYCLES = 4096, 1031
+NOISE_SEED = 1
 
 
 # NGSPICE RUNS
@@ -121,20 +124,20 @@ def comparator_run(root, folder):
 
 
 def converter_run(root, folder):
-    """Codes of the sixteen-level test on the transistors, in fast mode."""
-    link = os.path.join(folder, "controller.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(os.path.join(root, "build", "rtl", "controller.vvp"), link)
-    # ngspice lowers the case of sim_args, so the controller is linked into the run folder
-    converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
-    converter = "\n".join(line for line in converter.splitlines() if not line.lower().startswith(".include"))
+    """Codes of the sixteen-level test on the transistors in fast mode, and every stored residue."""
+    converter_deck.link_controller(root, folder)
     fixture = open(os.path.join(root, "benches", "converter_fixture.spice")).read()
     control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
+    control = control[:-len(".endc")] + "\n".join(ripple.residue_measures()) + "\n.endc"
     supply = "vdd_src vdd_s 0 {vdd}\nrdd vdd_s vdd 1"
-    text = simulate(folder, "converter", "model agreement run: sixteen levels on the transistors",
-                    "\n".join([converter, fixture, supply, control]))
-    return convert_error.read_codes(text)
+    fast = float(os.environ["SIGNOFF_FAST"])
+    deck = converter_deck.build(root, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                "model agreement run: sixteen levels on the transistors",
+                                [fixture, ".save v(xdut.vout) v(vmid)", supply, control, f".param fast={fast:g}"])
+    text = ngspice_run.run_deck(folder, "converter", deck)
+    stored = ripple.read_residues(text)
+    residues = [[stored[index, period] for period in ripple.PERIODS] for index in range(1, ripple.CONVERSIONS)]
+    return convert_error.read_codes(text), residues
 
 
 # MODEL RUNS
@@ -166,6 +169,7 @@ def displaced(nominal, high_error, low_error, signs):
     moved = dict(nominal)
     moved.update(error_high=high_error(high), error_low=low_error(low), error_mid=low_error(low),
                  vqp_error=high * LADDER, vqn_error=low * LADDER,
+                 offset_first=nominal["offset_first"] + offset * OFFSET_SPREAD,
                  offset_a=nominal["offset_a"] + offset * OFFSET_SPREAD,
                  offset_b=nominal["offset_b"] + offset * OFFSET_SPREAD)
     return moved
@@ -185,6 +189,12 @@ def worst_linearity(root, folder, label, nominal, high_error, low_error):
     return worst_dnl, worst_inl
 
 
+def noise_run(root, folder):
+    """Input-referred noise estimate of the noise row, in volts rms."""
+    text = simulate(folder, "noise", "model block run: input-referred noise", body(os.path.join(root, "benches", "noise.sp")))
+    return figure(text, "input_uv_rms") * 1e-6
+
+
 def main():
     root, folder = os.getcwd(), os.environ["SIGNOFF_DIR"]
     fast = float(os.environ["SIGNOFF_FAST"]) > 0.5
@@ -193,7 +203,30 @@ def main():
     ota_gain, beta = ota_run(root, folder)
     slopes, offsets, settling = doubler_run(root, folder)
     errors = comparator_run(root, folder)
+    noise = noise_run(root, folder)
     nominal = model_parameters(ota_gain, beta, slopes, offsets, settling, errors)
+
+    # OFFSETS THAT THE CONVERTER SEES
+    # Pair A's offset depends on what it sampled. The doubler bench feeds pair A from vin, as period 0 does,
+    # but in periods 3, 5 and 7 pair A samples vout through the same switches as pair B. In fast mode every
+    # doubling of the sixteen-level run on the transistors is read back from its stored residues, and the
+    # model takes those offsets. Slow mode has no converter run in this bench, so pair A's intercept stands
+    # for the first doubling and pair B's, taken from pair A's output, for every later one.
+    if fast:
+        transistors, residues = converter_run(root, folder)
+        gain = ota_gain * beta / (1 + ota_gain * beta) * (1 - settling)
+        seen = model_figures.residue_offsets([convert_error.level(index) for index in range(convert_error.LEVELS)],
+                                             residues, gain, (nominal["ratio_a"], nominal["ratio_b"]))
+        print(f"doubler intercepts: pair A {1000 * offsets[0]:.3f} mV, pair B {1000 * offsets[1]:.3f} mV")
+        print(f"converter offsets: first doubling {1000 * seen['first']:.3f} mV, pair A later {1000 * seen['a']:.3f} mV, "
+              f"pair B {1000 * seen['b']:.3f} mV")
+        print(f"offset_first_mv = {1000 * seen['first']:.4f}")
+        print(f"offset_a_mv = {1000 * seen['a']:.4f}")
+        print(f"offset_b_mv = {1000 * seen['b']:.4f}")
+        intercepts = dict(nominal)
+        nominal.update(offset_first=seen["first"], offset_a=seen["a"], offset_b=seen["b"])
+    else:
+        nominal.update(offset_first=offsets[0], offset_a=offsets[1], offset_b=offsets[1])
     for key, value in nominal.items():
         print(f"parameter {key} = {value:.6g}")
 
@@ -218,25 +251,43 @@ def main():
     print(f"inl_at_row_bound_lsb = {inl_bound:.4f}")
 
     # SPECTRUM
-    text = run_model(root, folder, "sine", nominal, "sine", ["+fast=1", f"+points={SINE_POINTS}", f"+cycles={SINE_CYCLES}"])
+    # ENOB without noise, then with the noise estimate as a seeded Gaussian on each input sample.
+    sine = ["+fast=1", f"+points={SINE_POINTS}", f"+cycles={SINE_CYCLES}"]
+    text = run_model(root, folder, "sine", nominal, "sine", sine)
     print(f"enob_bits = {model_figures.enob(model_figures.read_samples(text, SINE_POINTS), SINE_CYCLES):.3f}")
+    print(f"noise_input_uv_rms = {1e6 * noise:.2f}")
+    text = run_model(root, folder, "sine_noise", nominal, "sine", sine + [f"+noise={noise:.6e}", f"+seed={NOISE_SEED}"])
+    print(f"enob_noise_bits = {model_figures.enob(model_figures.read_samples(text, SINE_POINTS), SINE_CYCLES):.3f}")
 
     # SIXTEEN LEVELS
     with open(os.path.join(folder, "levels.txt"), "w") as handle:
         handle.write("".join(f"{VMID + convert_error.level(index):.9f}\n" for index in range(convert_error.LEVELS)))
-    codes = {}
-    for sequence in (1, 0):
-        text = run_model(root, folder, f"levels_fast_{sequence}", nominal, "levels", [f"+fast={sequence}", "+inputs=levels.txt"])
-        codes[sequence] = model_figures.read_codes(text, convert_error.LEVELS)
-    if codes[0] != codes[1]:
-        raise ValueError(f"the model's codes differ between slow and fast sequencing: {codes[0]} against {codes[1]}")
-    print("model codes: " + " ".join(map(str, codes[1])))
+
+    def sixteen(name, parameters):
+        codes = {}
+        for sequence in (1, 0):
+            text = run_model(root, folder, f"{name}_{sequence}", parameters, "levels", [f"+fast={sequence}", "+inputs=levels.txt"])
+            codes[sequence] = model_figures.read_codes(text, convert_error.LEVELS)
+        if codes[0] != codes[1]:
+            raise ValueError(f"the model's codes differ between slow and fast sequencing: {codes[0]} against {codes[1]}")
+        return codes[1]
+
+    codes = sixteen("levels_fast", nominal)
+    print("model codes: " + " ".join(map(str, codes)))
 
     # AGREEMENT
     if fast:
-        transistors = converter_run(root, folder)
         print("transistor codes: " + " ".join(map(str, transistors)))
-        print(f"agreement_lsb = {model_figures.agreement(codes[1], transistors)}")
+        print(f"agreement_lsb = {model_figures.agreement(codes, transistors)}")
+        count, mean = model_figures.difference(codes, transistors)
+        print(f"codes_differing = {count}")
+        print(f"mean_difference_lsb = {mean:.4f}")
+        before = sixteen("levels_intercepts", intercepts)
+        count, mean = model_figures.difference(before, transistors)
+        print("model codes with the doubler intercepts: " + " ".join(map(str, before)))
+        print(f"intercepts_agreement_lsb = {model_figures.agreement(before, transistors)}")
+        print(f"intercepts_codes_differing = {count}")
+        print(f"intercepts_mean_difference_lsb = {mean:.4f}")
 
     used = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_minutes = {sum(usage.ru_utime + usage.ru_stime for usage in used) / 60:.2f}")

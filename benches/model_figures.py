@@ -92,3 +92,37 @@ def agreement(model, transistors):
     if len(model) != len(transistors) or not model:
         raise ModelError(f"{len(model)} model codes against {len(transistors)} transistor codes")
     return max(abs(a - b) for a, b in zip(model, transistors))
+
+
+def difference(model, transistors):
+    """How many codes differ, and the mean of model - transistor code in LSB."""
+    agreement(model, transistors)
+    return sum(a != b for a, b in zip(model, transistors)), sum(a - b for a, b in zip(model, transistors)) / len(model)
+
+
+# CONVERTER OFFSETS
+def residue_offsets(inputs, residues, gain, ratios):
+    """Offset of every doubling in the converter, from its stored residues, in volts.
+
+    inputs[i] is conversion i's input less vmid and residues[i] its residues r(1) .. r(7) at tick 6.
+    Each step is taken against the model's own doubling, r(k) = gain ((1 + C2/C1) r(k-1) - (C2/C1) d Vref)
+    + offset, with r(0) the input and d read from the two residues. Pair A doubles in odd periods, and
+    period 1 doubles what it sampled from vin. Returns the mean offset of period 1, of pair A's later
+    periods and of pair B's, each over every conversion.
+    """
+    if not inputs or len(inputs) != len(residues):
+        raise ModelError(f"{len(inputs)} inputs against {len(residues)} residue lists")
+    groups = {"first": [], "a": [], "b": []}
+    for value, stored in zip(inputs, residues):
+        if len(stored) != 7:
+            raise ModelError(f"{len(stored)} residues in a conversion, not 7")
+        previous = value
+        for period, residue in enumerate(stored, start=1):
+            ratio = ratios[0] if period % 2 else ratios[1]
+            digit = round((2 * previous - residue) / VREF)
+            if digit not in (-1, 0, 1):
+                raise ModelError(f"period {period}: residue {residue:.4f} V after {previous:.4f} V is no RSD step")
+            offset = residue - gain * ((1 + ratio) * previous - ratio * digit * VREF)
+            groups["first" if period == 1 else "a" if period % 2 else "b"].append(offset)
+            previous = residue
+    return {name: sum(values) / len(values) for name, values in groups.items()}

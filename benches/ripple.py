@@ -7,6 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import convert_error  # noqa: E402
+import converter_deck  # noqa: E402
 import ngspice_run  # noqa: E402
 
 FIXTURE = os.path.join(os.path.dirname(os.path.abspath(__file__)), "converter_fixture.spice")
@@ -165,14 +166,12 @@ def residue_disturbance(clean, rippled):
 
 # DECKS
 def deck(root, header, netlist, supply):
-    # ngspice lowers the case of sim_args, so the controller is linked into the run folder
-    converter = open(os.path.join(root, "spice", "semper_cycle.spice")).read().replace("$ROOT/build/rtl/", "./")
-    converter = re.sub(r"(?m)^\.include (\S+)", lambda match: f'.include "{os.path.join(root, "spice", match[1])}"', converter)
     fixture = open(FIXTURE).read()
     control = re.search(r"(?ms)^\.control.*?^\.endc", open(os.path.join(root, "benches", "convert.sp")).read())[0]
     control = control[:-len(".endc")] + "\n".join(residue_measures()) + "\n.endc"
-    return "\n".join(["semper-cycle sixteen levels, supply " + supply.split()[0], f'.include "{header}"', f'.include "{netlist}"',
-                      ".param fast=1", converter, fixture, ".save v(xdut.vout) v(vmid)", supply, "rdd vdd_s vdd 1", control, ".end", ""])
+    title = "semper-cycle sixteen levels, supply " + supply.split()[0]
+    return converter_deck.build(root, header, netlist, title, [".param fast=1", fixture, ".save v(xdut.vout) v(vmid)", supply,
+                                                               "rdd vdd_s vdd 1", control])
 
 
 def simulate(folder, name, text):
@@ -184,10 +183,7 @@ def main(argv):
     frequency = float(argv[1])
     root, folder = os.getcwd(), os.environ["SIGNOFF_DIR"]
     header, netlist, vdd = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"])
-    link = os.path.join(folder, "controller.vvp")
-    if os.path.lexists(link):
-        os.remove(link)
-    os.symlink(os.path.join(root, "build", "rtl", "controller.vvp"), link)
+    converter_deck.link_controller(root, folder)
     points = " ".join(f"{time:.6e} {volts:.5f}" for time, volts in waveform(vdd, frequency))
     clean, clean_residues = simulate(folder, "clean", deck(root, header, netlist, "vdd_src vdd_s 0 {vdd}"))
     rippled, rippled_residues = simulate(folder, "rippled", deck(root, header, netlist, f"vdd_src vdd_s 0 pwl({points})"))

@@ -40,6 +40,7 @@ module model_tb;
     dut.settling_error = taken("settling_error", dut.settling_error);
     dut.offset_a = taken("offset_a", dut.offset_a);
     dut.offset_b = taken("offset_b", dut.offset_b);
+    dut.offset_first = taken("offset_first", dut.offset_a);
     dut.error_high = taken("error_high", dut.error_high);
     dut.error_low = taken("error_low", dut.error_low);
     dut.error_mid = taken("error_mid", dut.error_mid);
@@ -110,10 +111,14 @@ module model_tb;
   endtask
 
   // COHERENT SINE
-  task automatic sine(input int points, input int cycles, input real amplitude);
+  // The input-referred noise is a seeded Gaussian added to each sample, so the spectrum repeats.
+  integer noise_seed = 1;          // a static variable, which $dist_normal updates in place
+
+  task automatic sine(input int points, input int cycles, input real amplitude, input real noise);
     int result;
     for (int n = 0; n < points; n++) begin
-      convert(dut.vmid + amplitude * $sin(2.0 * 3.14159265358979 * cycles * n / points), result);
+      convert(dut.vmid + amplitude * $sin(2.0 * 3.14159265358979 * cycles * n / points)
+              + noise * $dist_normal(noise_seed, 0, 1000000) / 1.0e6, result);
       $display("sample %0d %0d", n, result);
     end
   endtask
@@ -121,8 +126,8 @@ module model_tb;
   // SEQUENCE
   initial begin
     string test, path;
-    int    points, cycles, ignored;
-    real   amplitude;
+    int    points, cycles, seed, ignored;
+    real   amplitude, noise;
     configure();
     repeat (3) @(posedge clk);
     #1 rst_n = 1'b1;
@@ -139,7 +144,9 @@ module model_tb;
       ignored = $value$plusargs("points=%d", points);
       ignored = $value$plusargs("cycles=%d", cycles);
       amplitude = taken("amplitude", amplitude);
-      sine(points, cycles, amplitude);
+      noise = taken("noise", 0.0);
+      if ($value$plusargs("seed=%d", seed)) noise_seed = seed;
+      sine(points, cycles, amplitude, noise);
     end else $fatal(1, "unknown test %s", test);
     $display("done");
     $finish;

@@ -26,6 +26,7 @@ module semper_model (
   real settling_error  = 0.0;     // share of the step still missing at tick 6
   real offset_a        = 0.0;     // residue offset of each pair, volts added to every doubling
   real offset_b        = 0.0;
+  real offset_first    = 0.0;     // pair A's offset in its first doubling, the one of the vin sample
 
   // COMPARATORS
   real error_high = 0.0;          // decision errors, volts
@@ -56,6 +57,7 @@ module semper_model (
   // ANALOG STATE
   // Switches move on the rising clock edge, so the analog path is evaluated at the falling one.
   real  stored_a, stored_b;       // sampled residues, volts above vmid
+  logic a_holds_input;            // pair A holds the sample of vin
   real  vout;
   real  sig, threshold_high, threshold_low;
   logic a_top_was, b_top_was, strobe_was;
@@ -63,18 +65,22 @@ module semper_model (
   initial begin
     stored_a = 0.0;
     stored_b = 0.0;
+    a_holds_input = 1'b0;
     vout     = 0.700;
     cmp_hi   = 1'b0;
     cmp_lo   = 1'b0;
   end
 
   always @(negedge clk) begin
-    if (a_sum) vout = vmid + doubled(stored_a, ratio_a, offset_a, a_p, a_n);
+    if (a_sum) vout = vmid + doubled(stored_a, ratio_a, a_holds_input ? offset_first : offset_a, a_p, a_n);
     else if (b_sum) vout = vmid + doubled(stored_b, ratio_b, offset_b, b_p, b_n);
     else if (rst) vout = vmid;
 
     // SAMPLING AT TICK 6
-    if (a_top_was && !a_top) stored_a = (a_in ? vin : vout) - vmid;
+    if (a_top_was && !a_top) begin
+      stored_a      = (a_in ? vin : vout) - vmid;
+      a_holds_input = a_in;
+    end
     if (b_top_was && !b_top) stored_b = vout - vmid;
 
     // DECISION AT THE STROBE

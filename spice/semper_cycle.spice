@@ -12,9 +12,11 @@ xbias ibias fast vbp vbn vdd vss bias_bank
 xhigh sig vqp strobe hi hi_b vdd vss comparator
 xlow sig thr strobe lo lo_b vdd vss comparator
 
-* ROUTES OUT TO THE COMPARATORS
-cw_sig sig vss 20f    $ mux to both comparator inputs
-cw_thr thr vss 10f    $ short route to the low comparator
+* ROUTES BETWEEN THE CELLS
+* The drawn comparators carry their own wiring, so these are the metal2 routes from the core's edge to
+* the comparators beside it, at about 0.1 fF/um.
+cw_sig sig vss 8f     $ core to both comparator inputs, about 80 um
+cw_thr thr vss 4f     $ core to the low comparator, about 40 um
 
 * PINS INTO LOGIC
 ain [clk rst_n mode hi lo] [d_clk d_rst_n d_mode d_hi d_lo] semper_pin_in

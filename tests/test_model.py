@@ -73,14 +73,18 @@ def test_thresholds_beyond_the_redundancy_break_codes():
     return convert_folder(inputs, "+error_high=0.12") != ideal(inputs)
 
 
-def reference(value, ratios, offsets, error_high, error_low):
-    """The cyclic conversion written out: seven ternary digits, then the low comparator at vmid (error_mid = error_low)."""
+def reference(value, ratios, offsets, error_high, error_low, first=None):
+    """The cyclic conversion written out: seven ternary digits, then the low comparator at vmid (error_mid = error_low).
+
+    Period 1 takes the offset first where one is given, and pair A's own offset otherwise.
+    """
     vref, sum_digits, residue = 0.35, 0, value
     for period in range(1, 8):
         digit = (residue > vref / 4 + error_high) - (residue <= -vref / 4 + error_low)
         sum_digits += digit * 2 ** (7 - period)
         pair = 0 if period % 2 else 1
-        residue = (1 + ratios[pair]) * residue - ratios[pair] * digit * vref + offsets[pair]
+        offset = first if period == 1 and first is not None else offsets[pair]
+        residue = (1 + ratios[pair]) * residue - ratios[pair] * digit * vref + offset
     return sum_digits - 1 + (residue > error_low)
 
 
@@ -95,6 +99,41 @@ def test_against_written_out_conversion():
             print([(value, a, b) for value, a, b in zip(inputs, codes, expected) if a != b][:5])
             return False
     return True
+
+
+def test_first_doubling_offset_against_written_out_conversion():
+    inputs = [0.0011 * step - 0.3437 for step in range(0, 625, 5)]
+    ratios, offsets, first = (1.002, 0.997), (0.0015, -0.002), 0.006
+    codes = convert_folder(inputs, f"+ratio_a={ratios[0]}", f"+ratio_b={ratios[1]}", f"+offset_a={offsets[0]}",
+                           f"+offset_b={offsets[1]}", f"+offset_first={first}")
+    expected = [reference(value, ratios, offsets, 0.0, 0.0, first) for value in inputs]
+    assert codes == expected, [(value, a, b) for value, a, b in zip(inputs, codes, expected) if a != b][:5]
+    # the same offset on pair A's later doublings instead gives other codes
+    assert codes != [reference(value, ratios, (first, offsets[1]), 0.0, 0.0) for value in inputs]
+
+
+def test_first_doubling_offset_of_one_code():
+    # 5.47 mV in period 1 alone is 2.735 mV at the input, one code and 0.0004 LSB
+    plain = convert_folder(SIXTEEN)
+    moved = convert_folder(SIXTEEN, "+offset_first=0.00547")
+    assert [b - a for a, b in zip(plain, moved)] == [1] * 16
+
+
+def sine_enob(*parameters):
+    done = subprocess.run(["vvp", "-n", VVP, "+test=sine", "+points=1024", "+cycles=257", *parameters],
+                          capture_output=True, text=True, check=True)
+    return model_figures.enob(model_figures.read_samples(done.stdout, 1024), 257)
+
+
+def test_sine_noise_of_one_lsb():
+    # 1 LSB rms beside the 0.29 LSB of quantization takes ENOB from 8 to about 8 - log2(1.04 / 0.289) = 6.15 bits;
+    # half or twice that noise gives about 7.0 or 5.1
+    clean = sine_enob()
+    noisy = sine_enob(f"+noise={LSB}", "+seed=1")
+    assert clean > 7.8, clean
+    assert 5.85 < noisy < 6.45, noisy
+    assert sine_enob(f"+noise={LSB}", "+seed=1") == noisy
+    assert sine_enob("+noise=0", "+seed=1") == clean
 
 
 def test_missing_input_file_fails():

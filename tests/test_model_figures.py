@@ -146,5 +146,66 @@ def test_ratio_from_slope():
     assert lossy["error_mid"] == -0.02
 
 
+# OFFSETS FROM THE CONVERTER'S RESIDUES
+def synthetic_residues(inputs, gain, ratios, first, pair_a, pair_b):
+    """Residues of the model's doubling with thresholds at +-Vref/4, and the offsets given."""
+    vref = model_figures.VREF
+    runs = []
+    for value in inputs:
+        previous, stored = value, []
+        for period in range(1, 8):
+            digit = 1 if previous > vref / 4 else -1 if previous < -vref / 4 else 0
+            ratio = ratios[0] if period % 2 else ratios[1]
+            offset = first if period == 1 else pair_a if period % 2 else pair_b
+            previous = gain * ((1 + ratio) * previous - ratio * digit * vref) + offset
+            stored.append(previous)
+        runs.append(stored)
+    return runs
+
+
+SIXTEEN_INPUTS = [(index - 7.5) / 7.5 * 0.9 * 0.35 for index in range(16)]
+
+
+def test_offsets_known_answer():
+    gain, ratios = 0.9995, (1.002, 0.998)
+    runs = synthetic_residues(SIXTEEN_INPUTS, gain, ratios, 0.003, -0.001, 0.002)
+    found = model_figures.residue_offsets(SIXTEEN_INPUTS, runs, gain, ratios)
+    assert abs(found["first"] - 0.003) < 1e-9, found
+    assert abs(found["a"] + 0.001) < 1e-9, found
+    assert abs(found["b"] - 0.002) < 1e-9, found
+
+
+def test_offsets_keep_the_pairs_apart():
+    gain, ratios = 1.0, (1.0, 1.0)
+    runs = synthetic_residues(SIXTEEN_INPUTS, gain, ratios, 0.0, 0.002, -0.002)
+    found = model_figures.residue_offsets(SIXTEEN_INPUTS, runs, gain, ratios)
+    assert found["a"] > 0.0019 and found["b"] < -0.0019, found
+    runs = synthetic_residues(SIXTEEN_INPUTS, gain, ratios, 0.0, -0.002, 0.002)
+    found = model_figures.residue_offsets(SIXTEEN_INPUTS, runs, gain, ratios)
+    assert found["a"] < -0.0019 and found["b"] > 0.0019, found
+
+
+def test_offsets_of_garbled_residues_fail():
+    runs = synthetic_residues(SIXTEEN_INPUTS, 1.0, (1.0, 1.0), 0.0, 0.0, 0.0)
+    cases = [(SIXTEEN_INPUTS, [run[:6] for run in runs]), (SIXTEEN_INPUTS[:15], runs), ([], []),
+             (SIXTEEN_INPUTS, [[0.9] * 7 for _ in runs])]
+    for inputs, residues in cases:
+        try:
+            model_figures.residue_offsets(inputs, residues, 1.0, (1.0, 1.0))
+        except model_figures.ModelError:
+            continue
+        raise AssertionError(f"accepted {len(inputs)} inputs against {len(residues)} residue lists")
+
+
+def test_difference_counts_and_signs():
+    assert model_figures.difference([1, 2, 3, 4], [1, 1, 3, 2]) == (2, 0.75)
+    assert model_figures.difference([1, 1, 3, 2], [1, 2, 3, 4]) == (2, -0.75)
+    try:
+        model_figures.difference([1, 2], [1])
+    except model_figures.ModelError:
+        return
+    raise AssertionError("unequal code lists were accepted")
+
+
 if __name__ == "__main__":
     sys.exit(harness.run(dict(globals())))
