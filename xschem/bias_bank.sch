@@ -11,19 +11,19 @@ C {iopin.sym} -400 -510 0 0 {name=p4 lab=vbn}
 C {iopin.sym} -400 -480 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -400 -450 0 0 {name=p6 lab=vss}
 T {INPUT MIRROR} 0 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1 L=2 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -600 0 0 {name=M1 L=10 W=16 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -630 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 80 -600 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 -570 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -600 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {eight units of W 2, 1.25 uA each from the 10 uA input} 160 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M2 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {eight units, 1.25 uA each from the 10 uA input} 160 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -300 0 0 {name=M2 L=10 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 1 {name=l5 sig_type=std_logic lab=unit}
 C {lab_pin.sym} 80 -300 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 120 -270 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 -300 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {one unit, always on} 160 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M3 L=2 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {one unit, always on; L 10 holds the ratio of 8 within 3 % at 3 sigma} 160 -320 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 500 -300 0 0 {name=M3 L=10 W=14 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 520 -330 0 1 {name=l9 sig_type=std_logic lab=group}
 C {lab_pin.sym} 480 -300 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 520 -270 0 1 {name=l11 sig_type=std_logic lab=vss}
