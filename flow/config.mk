@@ -18,6 +18,12 @@ export HOLD_SLACK_MARGIN = 0.1
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY    = 0.5
 
+# The tree is built of clkbuf_2 alone, takes the clock gate as a plain sink and gets no dummy loads. With
+# the stock arguments it was made of clkbuf_16, with three more on the free branch to match the gate's
+# latency, and the part that runs at 32 MHz in slow mode drew 60 uW there.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+                  -buf_list sky130_fd_sc_hd__clkbuf_2
+
 # Timing is repaired once the tree is built, against propagated clocks (post_cts.tcl).
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl

@@ -17,6 +17,17 @@ DRC_LINES = (re.compile(r"^violation type: \S.*$"), re.compile(r"^\tsrcs:( \S+)*
              re.compile(r"^\tbbox = \(-?[\d.]+, -?[\d.]+\) - \(-?[\d.]+, -?[\d.]+\) on Layer \S+$"))
 NAMES = ("setup_slack_ns", "hold_slack_ns", "area_um2", "antenna_violations")
 
+# POWER
+# Each mode's dump spans whole conversions, 12,800 clocks in fast mode and 25,600 in slow mode.
+TYPICAL = "tt_025C_1v80"
+CONVERSIONS = {"fast": 200, "slow": 50}
+CONVERSION_CLOCKS = {"fast": 64, "slow": 512}
+BENCH_NAMES = ("mode", "conversions", "clocks", "codes", "unknown_clocks")
+GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad", "Total")
+NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
+GROUP_ROW = re.compile(rf"^(\w+) +{NUMBER} +{NUMBER} +{NUMBER} +{NUMBER} +{NUMBER}%$")
+ANNOTATION = re.compile(r"^(vcd|unannotated) +(\d+)$")
+
 
 def count_drc(path):
     """Violations in the detailed router's report: a clean route leaves it empty, a missing one fails."""
@@ -50,6 +61,84 @@ def corner_figures(text, source):
     if not all(math.isfinite(value) and abs(value) < 1e4 for value in figures.values()):
         raise ValueError(f"{source}: a figure is infinite or out of range (no constrained path?)")
     return figures
+
+
+def bench_figures(text, mode, source):
+    """What tb/power_tb.sv printed for one mode: the right mode, every conversion with its code, no unknown output."""
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match and match[1] in BENCH_NAMES:
+            if match[1] in figures:
+                raise ValueError(f"{source}: {match[1]} printed twice")
+            figures[match[1]] = match[2]
+    missing = [name for name in BENCH_NAMES if name not in figures]
+    if missing:
+        raise ValueError(f"{source}: no {', '.join(missing)}")
+    if figures["mode"] != mode:
+        raise ValueError(f"{source}: ran in {figures['mode']} mode, not {mode}")
+    try:
+        counts = {name: int(figures[name]) for name in BENCH_NAMES[1:]}
+    except ValueError:
+        raise ValueError(f"{source}: a count is not a whole number") from None
+    wanted = {"conversions": CONVERSIONS[mode], "clocks": CONVERSIONS[mode] * CONVERSION_CLOCKS[mode],
+              "codes": CONVERSIONS[mode], "unknown_clocks": 0}
+    wrong = [f"{name} = {counts[name]} against {value}" for name, value in wanted.items() if counts[name] != value]
+    if wrong:
+        raise ValueError(f"{source}: {'; '.join(wrong)}")
+    return counts
+
+
+def power_figures(text, source):
+    """Power in uW by group from report_power, after a VCD that annotated every pin, and the gated register count."""
+    rows, annotation, counts = {}, {}, {}
+    for line in text.splitlines():
+        line = line.rstrip()
+        row, mark, figure = GROUP_ROW.match(line), ANNOTATION.match(line), FIGURE.match(line)
+        if row and row[1] in GROUPS:
+            target, name, value = rows, row[1], [float(number) for number in row.groups()[1:5]]
+        elif mark:
+            target, name, value = annotation, mark[1], int(mark[2])
+        elif figure and figure[1] in ("registers", "gated_registers"):
+            if not figure[2].isdigit():
+                raise ValueError(f"{source}: {line!r} is not a count")
+            target, name, value = counts, figure[1], int(figure[2])
+        else:
+            continue
+        if name in target:
+            raise ValueError(f"{source}: {name} printed twice")
+        target[name] = value
+    missing = [name for name in GROUPS if name not in rows] + [name for name in ("vcd", "unannotated")
+                                                                if name not in annotation]
+    missing += [name for name in ("registers", "gated_registers") if name not in counts]
+    if missing:
+        raise ValueError(f"{source}: no {', '.join(missing)}")
+    if annotation["vcd"] == 0 or annotation["unannotated"]:
+        raise ValueError(f"{source}: {annotation['unannotated']} pins without activity, "
+                         f"{annotation['vcd']} from the VCD")
+    for name, (internal, switching, leakage, total) in rows.items():
+        if min(internal, switching, leakage) < 0 or not math.isclose(internal + switching + leakage, total,
+                                                                      rel_tol=2e-3, abs_tol=1e-12):
+            raise ValueError(f"{source}: the {name} row does not add up")
+    parts = sum(rows[name][3] for name in GROUPS[:-1])
+    if rows["Total"][3] <= 0 or not math.isclose(parts, rows["Total"][3], rel_tol=2e-3):
+        raise ValueError(f"{source}: the groups do not add up to the total")
+    figures = {name.lower(): rows[name][3] * 1e6 for name in ("Total", "Clock", "Sequential", "Combinational")}
+    figures.update(counts)
+    return figures
+
+
+def power_summary(powers):
+    """Each mode's total and its split, then the register counts, which must agree between the modes."""
+    if len({(figures["registers"], figures["gated_registers"]) for figures in powers.values()}) != 1:
+        raise ValueError("the modes report different register counts")
+    lines = []
+    for mode in CONVERSIONS:
+        lines.append(f"power_{mode}_uw = {powers[mode]['total']:.2f}")
+        lines += [f"power_{mode}_{group}_uw = {powers[mode][group]:.2f}"
+                  for group in ("clock", "sequential", "combinational")]
+    first = powers[next(iter(CONVERSIONS))]
+    return lines + [f"registers = {first['registers']}", f"gated_registers = {first['gated_registers']}"]
 
 
 def summary(corners, drc):
@@ -97,10 +186,37 @@ def main():
             with open(log) as handle:
                 corners[name] = corner_figures(handle.read(), log)
         drc = count_drc(os.path.join(orfs, "reports", "sky130hd", "controller", "base", "5_route_drc.rpt"))
+
+        # POWER AT TT FROM EACH MODE'S ACTIVITY
+        # UNIT_DELAY holds back the kit's flip-flops and latches by 1 ps, so that every register samples
+        # before any register output moves, however many zero-delay buffers the clock passes.
+        models = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                              "verilog")
+        bench = os.path.join(work, "power_tb.vvp")
+        run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.001", "-o", bench,
+             os.path.join(models, "primitives.v"), os.path.join(models, "sky130_fd_sc_hd.v"),
+             os.path.join(results, "6_final.v"), os.path.join(ROOT, "tb", "power_tb.sv")],
+            os.path.join(work, "power_tb_build.log"), environment, work)
+        powers = {}
+        for mode in CONVERSIONS:
+            vcd = os.path.join(work, f"power_{mode}.vcd")
+            log = os.path.join(work, f"power_tb_{mode}.log")
+            run(["vvp", "-n", bench, f"+fast={int(mode == 'fast')}", f"+conversions={CONVERSIONS[mode]}",
+                 f"+vcd={vcd}"], log, environment, work)
+            with open(log) as handle:
+                bench_figures(handle.read(), mode, log)
+            log = os.path.join(work, f"power_{mode}.log")
+            run(["openroad", "-exit", "-no_init", "-threads", "1", os.path.join(FLOW, "power.tcl")], log,
+                dict(environment, LIBERTY=os.path.join(library, f"sky130_fd_sc_hd__{TYPICAL}.lib"),
+                     ODB=os.path.join(results, "6_final.odb"), SPEF=os.path.join(results, "6_final.spef"),
+                     SDC=os.path.join(FLOW, "controller.sdc"), VCD=vcd), work)
+            with open(log) as handle:
+                powers[mode] = power_figures(handle.read(), log)
+        lines = summary(corners, drc) + power_summary(powers)
     except (OSError, ValueError, RuntimeError) as error:
         print(f"flow: {error}", file=sys.stderr)
         return 1
-    print("\n".join(summary(corners, drc)))
+    print("\n".join(lines))
     return 0
 
 

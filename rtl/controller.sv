@@ -56,23 +56,35 @@ module controller (
     else if (tick) prescale <= 3'd0;
     else prescale <= prescale + 3'd1;
 
+  // TICK CLOCK
+  // Every register below but valid moves only on a tick, so it is clocked by tick_clk, which passes exactly
+  // the clk edges at which tick is high. Their logic reads neither tick nor the prescaler, because the edge
+  // itself marks the tick, so no path but the reset runs from a register on clk to one on the later tick_clk.
+  logic tick_clk;
+
+  clock_gate tick_gate (.clock(clk), .enable(tick), .gated(tick_clk));
+
   // TICK AND PERIOD COUNTERS
   // Reset parks the counters at the last tick of period 7, so the first tick starts a conversion.
   logic [2:0] tick_count;
   logic [2:0] period;
   logic [2:0] next_tick;
   logic [2:0] next_period;
+  logic       wrapping;      // the tick ends a period
+  logic       closing;       // the tick ends a conversion
   logic       starting;
 
   assign next_tick   = tick_count + 3'd1;
-  assign next_period = next_tick == 3'd0 ? period + 3'd1 : period;
-  assign starting    = tick && next_tick == 3'd0 && next_period == 3'd0;
+  assign wrapping    = next_tick == 3'd0;
+  assign next_period = wrapping ? period + 3'd1 : period;
+  assign closing     = wrapping && next_period == 3'd0;
+  assign starting    = tick && closing;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge tick_clk or negedge reset_n)
     if (!reset_n) begin
       tick_count <= 3'd7;
       period     <= 3'd7;
-    end else if (tick) begin
+    end else begin
       tick_count <= next_tick;
       period     <= next_period;
     end
@@ -82,12 +94,12 @@ module controller (
   logic fresh;
   logic discard;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge tick_clk or negedge reset_n)
     if (!reset_n) begin
       fast    <= 1'b1;
       fresh   <= 1'b1;
       discard <= 1'b1;
-    end else if (starting) begin
+    end else if (closing) begin
       fast    <= mode;
       fresh   <= 1'b0;
       discard <= fresh || mode != fast;
@@ -99,17 +111,15 @@ module controller (
   logic       digit_down;
   logic signed [8:0] sum;
   logic signed [8:0] weight;
-  logic       capture;
 
-  assign capture = tick && next_tick == 3'd0;
-  assign weight  = 9'sd128 >>> next_period;
+  assign weight = 9'sd128 >>> next_period;
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge tick_clk or negedge reset_n)
     if (!reset_n) begin
       digit_up   <= 1'b0;
       digit_down <= 1'b0;
       sum        <= 9'sd0;
-    end else if (capture) begin
+    end else if (wrapping) begin
       digit_up   <= cmp_hi && cmp_lo;
       digit_down <= !cmp_hi && !cmp_lo;
       if (next_period == 3'd0) sum <= 9'sd0;
@@ -118,19 +128,19 @@ module controller (
     end
 
   // OUTPUT CODE
-  // code = M - 1 + b, where b is the low comparator against vmid in period 7.
+  // code = M - 1 + b, where b is the low comparator against vmid in period 7. valid stays on clk, so it is
+  // high for one clock in either mode.
   logic signed [8:0] result;
 
   assign result = sum - 9'sd1 + {8'd0, cmp_lo};
 
+  always_ff @(posedge tick_clk or negedge reset_n)
+    if (!reset_n) code <= 8'd0;
+    else if (closing && !discard) code <= result[7:0];
+
   always_ff @(posedge clk or negedge reset_n)
-    if (!reset_n) begin
-      code  <= 8'd0;
-      valid <= 1'b0;
-    end else begin
-      valid <= starting && !discard;
-      if (starting && !discard) code <= result[7:0];
-    end
+    if (!reset_n) valid <= 1'b0;
+    else valid <= starting && !discard;
 
   // PHASE DECODE
   // Every switch opens at tick 0 and the new state closes at tick 1. The sampling pair's top plates open at
@@ -151,12 +161,12 @@ module controller (
   assign a_amplifies  = now_period[0];
   assign b_amplifies  = !first && !now_period[0];
 
-  always_ff @(posedge clk or negedge reset_n)
+  always_ff @(posedge tick_clk or negedge reset_n)
     if (!reset_n) begin
       {strobe, rst, a_top, a_sum, a_fb, a_out, a_in, a_p, a_m, a_n} <= '0;
       {b_top, b_sum, b_fb, b_out, b_p, b_m, b_n} <= '0;
       {cmp_in, cmp_out, thr_q, thr_mid} <= '0;
-    end else if (tick) begin
+    end else begin
       strobe  <= now_tick == 3'd7;
 
       rst     <= closed && first;
@@ -184,5 +194,25 @@ module controller (
       thr_q   <= closed && now_period != 3'd7;
       thr_mid <= closed && now_period == 3'd7;
     end
+
+endmodule
+
+// Latch-based clock gate: gated follows clock while enable, sampled with clock low, is high.
+module clock_gate (
+    input  logic clock,
+    input  logic enable,
+    output logic gated
+);
+
+`ifdef SYNTHESIS
+  sky130_fd_sc_hd__dlclkp_1 gate (.CLK(clock), .GATE(enable), .GCLK(gated));
+`else
+  logic open;
+
+  always_latch
+    if (!clock) open <= enable;
+
+  assign gated = clock && open;
+`endif
 
 endmodule

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Report reading of flow/run.py: router and timing reports, the worst corners, and the bench end to end on stand-ins."""
+"""Report reading of flow/run.py: router, timing and power reports, the worst corners, and the bench end to end on stand-ins."""
 import os
 import subprocess
 import sys
@@ -90,6 +90,73 @@ def test_violations_add_router_and_antennas():
     assert figures["area_um2"] == 3210.6
 
 
+# POWER REPORTS
+def power(mode, replace=None):
+    with open(case(f"flow_power_{mode}.log")) as handle:
+        text = handle.read()
+    if replace:
+        assert replace[0] in text, replace
+        text = text.replace(*replace)
+    return flow.power_figures(text, mode)
+
+
+def activity_bench(mode, replace=None, expected=None):
+    with open(case(f"flow_power_tb_{mode}.log")) as handle:
+        text = handle.read()
+    if replace:
+        assert replace[0] in text, replace
+        text = text.replace(*replace)
+    return flow.bench_figures(text, expected or mode, mode)
+
+
+def close(figures, known):
+    return figures.keys() == known.keys() and all(abs(figures[name] - value) < 1e-6 for name, value in known.items())
+
+
+def test_power_known_answers():
+    slow = power("slow")
+    assert close(slow, {"total": 30.375, "clock": 9.4022, "sequential": 17.187, "combinational": 3.7855,
+                        "registers": 48, "gated_registers": 42}), slow
+    assert abs(power("fast")["total"] - 110.66) < 1e-6
+
+
+def test_power_missing_garbled_or_unannotated_fails():
+    broken = [("Clock                4.1608e-06 5.2413e-06 4.6191e-11 9.4022e-06  31.0%\n", ""),
+              ("Clock                4.1608e-06", "Clock                4.16.08e-06"),
+              ("Total                2.2007e-05 8.3663e-06 1.3750e-09 3.0375e-05",
+               "Total                4.4014e-05 1.6733e-05 2.7500e-09 6.0750e-05"),
+              ("Clock                4.1608e-06", "Clock                8.3216e-06"),
+              ("unannotated     0", "unannotated    14"), ("vcd           987", "vcd             0"),
+              ("vcd           987\n", ""), ("gated_registers = 42\n", ""),
+              ("registers = 48\n", "registers = 48\nregisters = 47\n"),
+              ("Pad                  0.0000e+00", "Pad                 -1.0000e-06")]
+    for replace in broken:
+        assert fails(power, "slow", replace), replace
+    assert fails(flow.power_figures, "", "empty log")
+
+
+def test_activity_bench_known_answers_and_failures():
+    assert activity_bench("slow") == {"conversions": 50, "clocks": 25600, "codes": 50, "unknown_clocks": 0}
+    assert activity_bench("fast")["clocks"] == 12800
+    broken = [("slow", ("codes = 50", "codes = 49")), ("slow", ("unknown_clocks = 0", "unknown_clocks = 3")),
+              ("slow", ("clocks = 25600", "clocks = 3200")), ("fast", ("conversions = 200\n", "")),
+              ("fast", ("mode = fast", "mode = unknown")), ("fast", ("codes = 200", "codes = 2.0e2"))]
+    for mode, replace in broken:
+        assert fails(activity_bench, mode, replace), (mode, replace)
+    assert fails(activity_bench, "fast", None, "slow")
+    assert fails(flow.bench_figures, "", "fast", "empty log")
+
+
+def test_power_summary_keeps_each_mode():
+    figures = figures_of(flow.power_summary({"fast": power("fast"), "slow": power("slow")}))
+    assert (figures["power_fast_uw"], figures["power_slow_uw"]) == (110.66, 30.38), figures
+    assert (figures["power_slow_clock_uw"], figures["power_slow_sequential_uw"],
+            figures["power_slow_combinational_uw"]) == (9.40, 17.19, 3.79), figures
+    assert (figures["registers"], figures["gated_registers"]) == (48, 42), figures
+    mixed = {"fast": power("fast"), "slow": power("slow", ("gated_registers = 42", "gated_registers = 41"))}
+    assert fails(flow.power_summary, mixed)
+
+
 # THE BENCH ON STAND-IN TOOLS
 FAKE_MAKE = """#!/bin/sh
 for argument; do case "$argument" in WORK_HOME=*) work="${argument#WORK_HOME=}";; esac; done
@@ -98,15 +165,25 @@ mkdir -p "$work/reports/sky130hd/controller/base"
 exit "${FAKE_MAKE_EXIT:-0}"
 """
 FAKE_OPENROAD = """#!/bin/sh
-corner=$(basename "$LIBERTY" .lib); corner="${corner#sky130_fd_sc_hd__}"
-cat "$FAKE_STA/flow_sta_$corner.log"
+case "$*" in
+  *power.tcl) cat "$FAKE_STA/flow_$(basename "$VCD" .vcd).log";;
+  *) corner=$(basename "$LIBERTY" .lib); cat "$FAKE_STA/flow_sta_${corner#sky130_fd_sc_hd__}.log";;
+esac
+"""
+FAKE_IVERILOG = """#!/bin/sh
+while [ $# -gt 0 ]; do [ "$1" = -o ] && : > "$2"; shift; done
+"""
+FAKE_VVP = """#!/bin/sh
+for argument; do case "$argument" in +fast=1) mode=fast;; +fast=0) mode=slow;; esac; done
+cat "$FAKE_STA/flow_power_tb_$mode.log"
 """
 
 
 def bench(folder, drc="flow_drc_three.rpt", make_exit=0, sta=CASES):
     tools = os.path.join(folder, "tools")
     os.makedirs(tools)
-    for name, text in (("make", FAKE_MAKE), ("openroad", FAKE_OPENROAD)):
+    for name, text in (("make", FAKE_MAKE), ("openroad", FAKE_OPENROAD), ("iverilog", FAKE_IVERILOG),
+                       ("vvp", FAKE_VVP)):
         with open(os.path.join(tools, name), "w") as handle:
             handle.write(text)
         os.chmod(os.path.join(tools, name), 0o755)
@@ -123,6 +200,7 @@ def test_bench_prints_the_figures(folder):
     assert (figures["violations"], figures["setup_slack_ns"], figures["hold_slack_ns"], figures["area_um2"]) \
         == (3, 7.2589, 0.1620, 3210.6), figures
     assert figures["setup_slack_ss_100c_1v60_ns"] == 7.6515 and figures["hold_slack_ff_100c_1v95_ns"] == 0.1743
+    assert (figures["power_fast_uw"], figures["power_slow_uw"], figures["gated_registers"]) == (110.66, 30.38, 42)
 
 
 def test_bench_fails_without_router_report(folder):
@@ -136,8 +214,18 @@ def test_bench_fails_when_the_flow_fails(folder):
 def test_bench_fails_on_a_missing_corner(folder):
     sta = os.path.join(folder, "sta")
     os.makedirs(sta)
-    for name in flow.SLOW + flow.FAST[:1]:
-        os.symlink(case(f"flow_sta_{name}.log"), os.path.join(sta, f"flow_sta_{name}.log"))
+    for name in os.listdir(CASES):
+        if name.startswith("flow_") and name != f"flow_sta_{flow.FAST[1]}.log":
+            os.symlink(case(name), os.path.join(sta, name))
+    assert bench(folder, sta=sta) == (1, {})
+
+
+def test_bench_fails_without_a_power_report(folder):
+    sta = os.path.join(folder, "sta")
+    os.makedirs(sta)
+    for name in os.listdir(CASES):
+        if name.startswith("flow_") and name != "flow_power_slow.log":
+            os.symlink(case(name), os.path.join(sta, name))
     assert bench(folder, sta=sta) == (1, {})
 
 

@@ -102,3 +102,44 @@ fast mode the OTA could no longer hold its output, the doubler's outputs left th
 the model bench could take no parameters from it. The planted fault now narrows the vbp diode, which
 cuts the fast-mode gain to 42 dB at ff_hot while the doubler still works, so the model's figures move
 with it.
+
+## Ripple rows judged on the schematic core
+The ripple bench wrote its own converter deck and kept spice/semper_cycle.spice's include of
+spice/core.spice, after signoff's netlist. The later definition won, so both ripple rows and the residue
+disturbance were taken on the schematic core without its wire loads, while the documents called them
+extracted. Every command bench now builds its converter deck through benches/converter_deck.py, which
+drops every include but signoff's header and netlist and stops when the netlist lacks a cell of the
+converter. tests/test_converter_deck.py fails when a schematic include is left in or when a command bench
+leaves a drawn cell out of its cell list.
+
+## Slow mode stopped after eight codes
+A sixteen-level run in slow mode stopped at 153.1 us with "timestep too small" on the controller's output
+bridge, at ss_hot and ff_hot. The fixture moved vin exactly on a rising clock edge, and late in the run the
+two breakpoints lay closer than the time resolution. The input steps now lie a quarter clock after an
+edge, and `make convert-slow` converts the sixteen levels in slow mode at ss_hot and ff_hot.
+
+## Model one code high against the converter
+The model took pair A's residue offset from the doubler bench, which feeds pair A from vin. In the
+converter only period 1 doubles a sample of vin. In periods 3, 5 and 7 pair A samples vout through the
+same switches as pair B, and its offset there is pair B's. Read back from the stored residues of the
+extracted converter at tt, the first doubling has 1.18 mV, pair A's later ones -0.57 mV and pair B
+-0.58 mV, against intercepts of 1.37 and -0.53 mV. Applying 1.37 mV to every doubling of pair A made the
+model read one code high on 4 of the sixteen levels. The model now has an offset for the first doubling
+of its own.
+
+## Bias ratio missed with the planned sizes
+The plan sized the bias bank's unit at W 4 L 4 (four times the first area at the same W/L), from a hand
+estimate with gm/I near 12 /V. At 1.25 uA the kit gives 16.3 /V, and 30 fixed-seed samples at tt on the
+schematic gave a sigma of 1.61 %, so the ratio spread to -5.15 to +4.52 % at 3 sigma against 3 %. The
+spread falls about as 1/L, so the unit is W 2 L 10 (gm/I 8.3 /V), the group seven such units and the
+ibias diode eight, drawn in two rows of ten fingers. On the schematic it gives -2.47 to +2.17 %.
+
+## Residue offset over its share
+The residue offset's sigma, 5.72 mV on the extracted core, is twice the OTA's input-referred offset.
+`make offset-sources` splits that offset by device from the kit's Pelgrom coefficients and each device's
+gm at tt: 1.62 mV from the pair and 2.35 mV from the nMOS mirror (nfet_01v8_lvt, 5.456 mV um, W 6 L 1.5),
+2.86 mV in all, so the mirror carries two thirds of the variance. The first attempt was the mirror at
+W 12 L 3, four times the area at the same W/L. By the same sum it would halve the mirror's share and
+bring the residue offset to about 13.8 mV at 3 sigma. The mirror sits in the row that sets the core's
+width, and the longer gates widened the drawn core from 96.9 to 99.9 um, 15,370 um2 against the core's
+15,000 um2 budget, so the attempt was not taken. The residue offset stays listed in signoff/pending.
