@@ -6,7 +6,7 @@ SIM      := signoff sim $(CONFIG)
 
 export TMPDIR := /tmp
 
-.PHONY: all netlists rtl model plots controller fault-model convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick
+.PHONY: all netlists rtl model plots controller fault-model convert test unit signoff technique clean layout lvs-netlist png offset-run crossings sig-kick convert-slow offset-sources
 
 all: netlists rtl model layout lvs-netlist
 
@@ -24,7 +24,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC   := magic -dnull -noconsole -rcfile $(MAGICRC)
 CORE_LEAVES := ota cap_array tgate nswitch tswitch
-DRAWN := core
+DRAWN := core bias_bank comparator
 
 layout: $(DRAWN:%=build/layout/%.gds)
 
@@ -39,12 +39,24 @@ build/layout/core.gds: layout/core.tcl layout/basics.tcl
 	@grep -q '^core written' build/layout/core/core.log || { tail -30 build/layout/core/core.log; exit 1; }
 	cp build/layout/core/core.gds $@
 
+build/layout/comparator.gds: layout/comparator.tcl layout/basics.tcl
+	rm -rf build/layout/comparator && mkdir -p build/layout/comparator
+	cd build/layout/comparator && $(MAGIC) ../../../layout/comparator.tcl < /dev/null > comparator.log 2>&1 || { tail -30 comparator.log; exit 1; }
+	@grep -q '^comparator written' build/layout/comparator/comparator.log || { tail -30 build/layout/comparator/comparator.log; exit 1; }
+	cp build/layout/comparator/comparator.gds $@
+
+build/layout/bias_bank.gds: layout/bias_bank.tcl layout/basics.tcl
+	rm -rf build/layout/bias_bank && mkdir -p build/layout/bias_bank
+	cd build/layout/bias_bank && $(MAGIC) ../../../layout/bias_bank.tcl < /dev/null > bias_bank.log 2>&1 || { tail -30 bias_bank.log; exit 1; }
+	@grep -q '^bias_bank written' build/layout/bias_bank/bias_bank.log || { tail -30 build/layout/bias_bank/bias_bank.log; exit 1; }
+	cp build/layout/bias_bank/bias_bank.gds $@
+
 # Pictures of the drawn cells, committed beside their scripts
 layout/%.png: build/layout/%.gds layout/png.py
 	klayout -zz -rd cell=$* -r layout/png.py
 
 # Schematic netlist of the core for LVS: the leaf netlists as subcircuits, then spice/core.spice.
-lvs-netlist: build/core/core.spice build/core/surroundings.spice
+lvs-netlist: build/core/core.spice build/core/surroundings.spice build/bias_bank/bias_bank.spice build/comparator/comparator.spice
 
 build/core/core.spice: spice/core.spice $(CORE_LEAVES:%=build/xschem/%.spice)
 	@mkdir -p build/core
@@ -59,6 +71,16 @@ build/core/surroundings.spice: build/xschem/bias_bank.spice build/xschem/compara
 	for leaf in bias_bank comparator; do \
 	  sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' build/xschem/$$leaf.spice; \
 	done > $@
+
+# Schematic netlist of the drawn bias bank, for its own configuration
+build/bias_bank/bias_bank.spice: build/xschem/bias_bank.spice
+	@mkdir -p build/bias_bank
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' $< > $@
+
+# Schematic netlist of the drawn comparator, for its own configuration
+build/comparator/comparator.spice: build/xschem/comparator.spice
+	@mkdir -p build/comparator
+	sed -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' -e '/^\*\* sch_path/d' $< > $@
 
 # CONTROLLER FOR D_COSIM
 rtl: build/rtl/controller.vvp
@@ -104,12 +126,23 @@ technique: all
 offset-run: all
 	signoff run runs/offset.toml -j 3 --out build/runs/offset
 
+# The OTA's input-referred offset split into the pair's and the mirror's share, schematic at tt
+offset-sources: all
+	signoff sim runs/offset.toml offset_sources --corner tt --schematic -j 1 --out build/runs/offset_sources
+
 sig-kick: all
 	signoff sim runs/kick.toml sig_kick --corner ff_hot -j 1 --out build/runs/kick_ff_hot
 	signoff sim runs/kick.toml sig_kick --corner ss_hot -j 1 --out build/runs/kick_ss_hot
 
 crossings: all
 	signoff run runs/crossings.toml -j 3 --out build/runs/crossings
+
+# One slow-mode run is about 40 CPU-minutes, so both corners run side by side.
+convert-slow: all
+	@mkdir -p build/runs
+	signoff sim runs/slow.toml convert_slow --corner ss_hot --samples 0 -j 1 --out build/runs/slow_ss_hot > build/runs/slow_ss_hot.log 2>&1 & first=$$!; \
+	signoff sim runs/slow.toml convert_slow --corner ff_hot --samples 0 -j 1 --out build/runs/slow_ff_hot > build/runs/slow_ff_hot.log 2>&1 & second=$$!; \
+	wait $$first; a=$$?; wait $$second; b=$$?; cat build/runs/slow_ss_hot.log build/runs/slow_ff_hot.log; [ $$a -eq 0 ] && [ $$b -eq 0 ]
 
 # DATASHEET PLOTS
 # Read from the run folders of the last make signoff; matplotlib comes from the registry into build/.
