@@ -73,7 +73,7 @@ C {lab_pin.sym} 260 -100 0 0 {name=l23 lab=inn}
 N 320 -100 340 -100 {lab=vss}
 C {lab_pin.sym} 340 -100 2 0 {name=l24 lab=vss}
 T {lvt W 4 L 1: offset, see note} 350 -125 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=M7 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 160 60 0 0 {name=M7 L=1 W=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 180 30 180 10 {lab=tail}
 C {lab_pin.sym} 180 10 3 0 {name=l25 lab=tail}
 N 180 90 180 110 {lab=vss}
@@ -82,7 +82,7 @@ N 140 60 120 60 {lab=strobe}
 C {lab_pin.sym} 120 60 0 0 {name=l27 lab=strobe}
 N 180 60 200 60 {lab=vss}
 C {lab_pin.sym} 200 60 2 0 {name=l28 lab=vss}
-T {W 0.42 L 1: weak, see note} 210 35 0 0 0.2 0.2 {}
+T {W 1.5 L 1: weak, see note} 210 35 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 20 -260 0 0 {name=M8 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 40 -290 40 -310 {lab=latch_p}
 C {lab_pin.sym} 40 -310 3 0 {name=l29 lab=latch_p}
@@ -165,8 +165,9 @@ C {lab_pin.sym} 740 -300 2 0 {name=l60 lab=vdd}
 T {W 0.5: seven ticks to reset} 750 -325 0 0 0.2 0.2 {}
 T {The tail is weak on purpose. The other comparator on sig kicks that node while
 this one integrates. A strong tail (W 4 L 0.15) ends the integration within
-0.3 ns and tripled the error at tt (17 mV against 5.5 mV). The cost is
-resolution time at ss_cold, about 8 ns at vqn.
+0.3 ns and tripled the error at tt (17 mV against 5.5 mV). With the drawn
+cell's wiring W 1.5 resolves 1 mV at ss_cold in 9.5 ns at vqn, where W 0.42
+took 14.7 ns.
 The pair has L 1 because the ss shift of the nfet_01v8_lvt threshold grows at
 short L. Its 4 um2 give 3.9 mV sigma of offset.} -420 160 0 0 0.2 0.2 {}
 T {OUTPUT BUFFERS} 1000 -900 0 0 0.4 0.4 {}
