@@ -143,3 +143,21 @@ W 12 L 3, four times the area at the same W/L. By the same sum it would halve th
 bring the residue offset to about 13.8 mV at 3 sigma. The mirror sits in the row that sets the core's
 width, and the longer gates widened the drawn core from 96.9 to 99.9 um, 15,370 um2 against the core's
 15,000 um2 budget, so the attempt was not taken. The residue offset stays listed in signoff/pending.
+
+## Comparator input pair in one row
+The first drawn comparator had its input pair as ABBA in one row. drain_p carried 0.65 fF more wiring
+than drain_n, and the cell had over 1 mV of offset, so it could not resolve 1 mV. The pair is now a cross
+quad of W 2 halves with a dummy at both ends of each row, whose wiring mirrors with p and n swapped, and
+the drains differ by 0.015 fF. A single strobe track between the latch tracks then coupled 0.1 fF more
+into latch_n (-1.2 mV). Two strobe tracks of one length now run outside the latch tracks, and the offset
+without mismatch is under 0.15 mV.
+
+## Drawn comparator too slow, then over its share
+With the schematic's weak tail (W 0.42 L 1) the drawn comparator took 14.7 ns to resolve 1 mV at vqn at
+ss_cold and 1.605 V against 10 ns, and even with no wiring capacitance at all it took 8.07 ns. The
+tail is now W 1.5 (9.49 ns). A stronger tail ends the integration sooner, so the kick from the low
+comparator on sig weighs more: the high comparator's error without mismatch rose from 3.6 to 10 mV on the
+vin path, and over 30 samples at tt it spreads from -14.2 to 32.1 mV at 3 sigma against the plan's 30 mV
+(the locked row's 60 mV holds). About 0.6 fF of wiring between drain_p and inp adds to the kick. Moving
+the top row's gate contacts into the gap may cut it, and that is not tried yet. The row stays listed in
+signoff/pending.
