@@ -20,11 +20,11 @@ import ripple  # noqa: E402
 VMID = 0.700
 
 # SPREADS ABOUT THE NOMINAL
-# Three sigma of the comparator rows' 30-sample run at tt (the sign-off run of commit a365e5c: high -8.21 to
-# 18.78 mV, low -11.29 to 15.36 mV about the mean) and of the residue offset's 30-sample run at tt on the
-# extracted core (make offset-run: sigma 5.72 mV).
-COMPARATOR_SPREAD = {"high": 0.013492, "low": 0.013324}
-OFFSET_SPREAD = 0.01716
+# Three sigma about the mean of two 30-sample runs at tt on the drawn cells of commit 521c22f: the comparator
+# rows' run (signoff sim of the comparator bench: high -14.22 to 32.13 mV, low -10.26 to 9.71 mV) and the
+# residue offset's run (make offset-run: -14.06 to 19.39 mV).
+COMPARATOR_SPREAD = {"high": 0.023179, "low": 0.009982}
+OFFSET_SPREAD = 0.016720
 LADDER = 0.005
 ROW_BOUND = 0.060
 
