@@ -10,7 +10,7 @@ rdd vdd_s vdd 1
 
 * Seventeen conversions of 16 us; the last valid code falls as the eighteenth starts at about 272.1 us.
 .control
-tran 1n 272.6u
+tran 1n 272.6u 0 4n
 let k = 1
 while k <= 16
   meas tran code$&k find v(code) when v(valid)=0.8 fall=$&k

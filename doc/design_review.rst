@@ -204,3 +204,88 @@ later part says which part brings it.
      - The Icarus reset test releases rst_n at eleven offsets from -10 ns to +10 ns around the edge,
        down to 1 ps, in both modes (controller_reset). The controller bench resets in the middle of a
        conversion and checks that the next valid codes are right (controller_bench).
+
+Review of the drawn core and the model
+--------------------------------------
+
+These cases come from the run decks of a repeated clean-clone CI run, the waveforms of the whole
+extracted converter at ff_hot, and inputs the project had not run before (off-grid levels, a sine ripple
+not locked to the clock, a ramp, and the sixteen levels in slow mode). The last one, finding 25 of the
+plan of the drawn blocks, came from a hand estimate of the bias bank's mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 30 34
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The ripple bench listed no core cell and included spice/core.spice after signoff's netlist, so
+       both ripple rows and the residue disturbance were taken on the schematic core, while the
+       documents called them extracted.
+     - serious
+     - benches/converter_deck.py builds the converter deck of every command bench (ripple,
+       ripple_10mhz, model). It drops every include but signoff's header and netlist and stops when
+       the netlist lacks the core, the bias bank or the comparator. Both ripple benches list every
+       drawn cell.
+     - tests/test_converter_deck.py fails on a schematic include left in the deck, on a netlist that
+       lacks a cell, and on a command bench of signoff/semper_cycle.toml that leaves a drawn cell out
+       of its cell list. ripple and ripple_10mhz in the CI run, on the drawn cells.
+   * - A sixteen-level run in slow mode stopped at 153.1 us with "timestep too small" at ss_hot and
+       ff_hot. vin stepped exactly on a clock edge.
+     - serious
+     - The fixture's input steps lie a quarter clock after an edge (also in convert_ends).
+     - ``make convert-slow``: sixteen right codes in slow mode at ss_hot (0.4775 LSB) and ff_hot
+       (0.495 LSB) on the extracted core with the schematic comparators and bias bank, 272.6 us each,
+       20 minutes of one core each (doc/corners.md).
+   * - model_agreement sat at its limit: the model read one code higher on 4, 1, 3 and 3 of the
+       sixteen levels at tt, ss_cold, ss_hot and ff_hot, and never lower.
+     - minor
+     - The doubler bench feeds pair A from vin, as only period 1 does. Read back from the extracted
+       converter's stored residues at tt, the first doubling has 1.18 mV of offset and pair A's later
+       doublings -0.57 mV, like pair B (-0.58 mV), against intercepts of 1.37 and -0.53 mV. The model
+       takes an offset of its own for the first doubling. In fast mode it takes all three from the
+       converter run; in slow mode pair A's intercept stands for the first doubling and pair B's for
+       the later ones.
+     - The model bench prints the codes that differ and the mean difference, with the converter's
+       offsets and with the intercepts. At tt: 0 codes differ (0 LSB) against 4 (mean 0.25 LSB) with
+       the intercepts. tests/test_model.py checks the first-doubling offset against a written-out
+       conversion, and tests/test_model_figures.py the read-back on synthetic residues.
+   * - The residue offset exceeded its 15 mV share of the threshold budget (18.95 mV at 3 sigma), with
+       no attempt recorded.
+     - minor
+     - ``make offset-sources`` splits the OTA's input-referred offset by device: 1.62 mV from the pair
+       and 2.35 mV from the nMOS mirror (W 6 L 1.5), 2.86 mV sigma in all, half the residue offset's
+       sigma. The mirror at W 12 L 3 would bring the residue offset to about 13.8 mV, but widens the
+       drawn core to 15,370 um2 against 15,000 um2 (doc/failures.md).
+     - ``make offset-run`` on the drawn cells: 19.39 mV at 3 sigma. The row stays in signoff/pending
+       with one attempt recorded.
+   * - The model's ENOB carried no noise.
+     - minor
+     - The sine takes the noise row's input-referred estimate as a seeded Gaussian on each sample.
+     - The model bench prints enob_bits and enob_noise_bits (7.977 and 7.947 bits at tt, fast, with
+       177 uV rms). tests/test_model.py: 1 LSB rms of noise gives 5.85 to 6.45 bits, and the same
+       seed repeats the figure.
+   * - No power figure held the controller, which draws nothing in d_cosim. report_power on the
+       landed flow gave 113 uW at tt, and slow mode's flops all took the 32 MHz clock, so the channel
+       came to about 160 uW against 150 uW in slow mode.
+     - serious
+     - The tick-only flops take a gated clock (one sky130_fd_sc_hd__dlclkp_1, enabled by the tick). The
+       clock tree is built of clkbuf_2 with no insertion-delay matching, because the stock tree of
+       clkbuf_16 with delay buffers on the free branch drew 60 uW in slow mode alone. The flow bench
+       reads a VCD of the routed netlist in each mode into OpenSTA and prints the power at tt.
+     - controller_power_fast and controller_power_slow (120 and 40 uW) on the flow bench. Outputs of
+       the gated controller matched the earlier one at every clock edge over 6,000,410 comparisons.
+   * - The model's comparator and residue offset spreads were typed in from runs of the schematic
+       comparator and the landed OTA.
+     - minor
+     - Both are taken again from the 30-sample runs on the drawn cells and named beside the constants.
+     - benches/model.py names the runs; the README says which model figures rest on them.
+   * - The bias bank's fast-to-slow ratio could not hold 3 % at 3 sigma as sized (finding 25). The
+       planned W 4 L 4 unit missed too, because gm/I is 16.3 /V at 1.25 uA, not 12 /V.
+     - serious
+     - The unit is W 2 L 10, the group seven such units and the ibias diode eight, drawn interleaved
+       about the diode in two rows with dummies (layout/bias_bank.tcl).
+     - bias_ratio row of signoff/bias_bank.toml, 30 samples at tt on the drawn cell. On the schematic:
+       3 sigma of about 10 % as first sized, -5.15 to +4.52 % at W 4 L 4, -2.47 to +2.17 % at W 2 L 10.

@@ -1,14 +1,6 @@
-foreach name {LIBERTY ODB SPEF SDC VCD} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-    puts stderr "power.tcl: $name is not set to a readable file"
-    exit 1
-  }
-}
-read_liberty $::env(LIBERTY)
-read_db $::env(ODB)
-set ::clock_tree_built 1
-read_sdc $::env(SDC)
-read_spef $::env(SPEF)
+set ::script [info script]
+set ::extra_inputs {VCD}
+source [file join [file dirname [info script]] design.tcl]
 
 # ACTIVITY
 # The testbench ran this very netlist, so every pin must be annotated, and run.py fails on any that is not.

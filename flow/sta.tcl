@@ -1,14 +1,6 @@
-foreach name {LIBERTY ODB SPEF SDC} {
-  if {![info exists ::env($name)] || ![file readable $::env($name)]} {
-    puts stderr "sta.tcl: $name is not set to a readable file"
-    exit 1
-  }
-}
-read_liberty $::env(LIBERTY)
-read_db $::env(ODB)
-set ::clock_tree_built 1
-read_sdc $::env(SDC)
-read_spef $::env(SPEF)
+set ::script [info script]
+set ::extra_inputs {}
+source [file join [file dirname [info script]] design.tcl]
 
 puts "setup_slack_ns = [sta::format_time [sta::worst_slack_cmd max] 4]"
 puts "hold_slack_ns = [sta::format_time [sta::worst_slack_cmd min] 4]"

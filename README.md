@@ -19,13 +19,17 @@ spans 0.35 to 1.05 V around a 0.7 V midpoint.
               +--------------------------------------------------   code[7:0], valid out
 ```
 
-The core (OTA, capacitor array and switches) is drawn in Magic by layout/core.tcl and every converter
-bench simulates its extracted netlist. The comparators and the bias bank stay schematic. The switches on
-the summing node and the top plates (a_top, a_sum, b_top, b_sum) are nMOS-only and sit in an isolated
-p-well on vmid, so their junctions neither leak at 125 C nor add body effect. The reset switch rst is a
-T-switch whose middle node is held at vmid while it is open.
+Every analog block is drawn in Magic: the core (OTA, capacitor array and switches) by layout/core.tcl,
+the comparator by layout/comparator.tcl (one cell for both instances) and the bias bank by
+layout/bias_bank.tcl, all from the drawing procedures of layout/basics.tcl. Every converter bench
+simulates their extracted netlists. The switches on the summing node and the top plates (a_top, a_sum,
+b_top, b_sum) are nMOS-only and sit in an isolated p-well on vmid, so their junctions neither leak at
+125 C nor add body effect. The reset switch rst is a T-switch whose middle node is held at vmid while it
+is open.
 
-![The drawn core](layout/core.png)
+| Core | Comparator | Bias bank |
+|---|---|---|
+| ![The drawn core](layout/core.png) | ![The drawn comparator](layout/comparator.png) | ![The drawn bias bank](layout/bias_bank.png) |
 
 ## Results
 

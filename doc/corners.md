@@ -1,19 +1,23 @@
 # Corners
 
 CI signs the converter off at four corners, tt, ss_cold, ss_hot and ff_hot, which
-signoff/semper_cycle.limits.toml sets. Two sets of runs outside CI close those corners:
+signoff/semper_cycle.limits.toml sets. The runs outside CI close those corners:
 
-- a 30-sample run of the residue offset at tt, which feeds the threshold budget,
+- a 30-sample run of the residue offset at tt, which feeds the threshold budget, and the OTA's offset split
+  by source,
 - each block's shortest bench at the crossings of the specification's ranges, with the converter at the ends
-  of its input range.
+  of its input range,
+- the sixteen levels in slow mode on the whole converter at ss_hot and ff_hot.
 
 Each set has a make target and a configuration of its own under runs/. CI runs `make test`, which reads
-only the configurations in signoff/, so neither set runs in CI. A target ends in SIGNOFF FAIL, and make
+only the configurations in signoff/, so none of them runs in CI. A target ends in SIGNOFF FAIL, and make
 stops with an error, while any of its rows misses.
 
 | Target | Configuration | Output folder | Last run | Time |
 |---|---|---|---|---|
-| `make offset-run` | runs/offset.toml | build/runs/offset | commit 9e82196 | 25.0 CPU-minutes, 8.5 minutes on 3 cores |
+| `make offset-run` | runs/offset.toml | build/runs/offset | commit 521c22f | 27.3 CPU-minutes, 4.9 minutes on 6 cores |
+| `make offset-sources` | runs/offset.toml | build/runs/offset_sources | commit e960cc1 | a few seconds |
+| `make convert-slow` | runs/slow.toml | build/runs/slow_ss_hot, slow_ff_hot | commit 87ade81 | 38.8 CPU-minutes, 19.9 minutes on 2 cores |
 | `make crossings` | runs/crossings.toml | build/runs/crossings | commit 9e82196 | 29.7 CPU-minutes, 10.6 minutes on 3 cores |
 
 The block benches run on the transistor schematic (xschem leaf netlists, junction areas on every MOS,
@@ -27,34 +31,61 @@ isolated p-well on vmid, and rst is a T-switch.
 The residue offset is the intercept of pair A's doubling fit (doubler.offset_mv, printed by
 benches/doubler_fit.py). It holds twice the OTA's offset and the switches' charge injection, and it moves
 both comparator thresholds alike. `make offset-run` runs the doubler bench in fast mode at tt over 30
-fixed-seed mismatch samples (seeds 1 to 30) and holds mean +- 3 sigma to the plan's 15 mV share.
+fixed-seed mismatch samples (seeds 1 to 30) and holds mean +- 3 sigma to the plan's 15 mV share. The last
+run (commit 521c22f, 27.3 CPU-minutes, 4.9 minutes on 6 cores) had the drawn core, bias bank and
+comparators around the doubler.
 
-| Residue offset, 30 samples, tt, fast mode, extracted core | Value |
+| Residue offset, 30 samples, tt, fast mode, drawn cells | Value |
 |---|---|
-| mean | 1.79 mV |
-| sigma | 5.72 mV |
-| mean - 3 sigma | -15.37 mV |
-| mean + 3 sigma | 18.95 mV |
-| least and greatest sample | -12.01 mV, 13.53 mV |
+| mean | 2.67 mV |
+| sigma | 5.57 mV |
+| mean - 3 sigma | -14.06 mV |
+| mean + 3 sigma | 19.39 mV |
+| least and greatest sample | -6.75 mV, 15.02 mV |
 
-The row misses its 15 mV share by 3.95 mV. signoff notes that the operating point of the doubler bench
+The row misses its 15 mV share by 4.39 mV. signoff notes that the operating point of the doubler bench
 converged only through ngspice's transient fallback. The deck leaves its first frame, at vmid, out of the
-fit for that reason. The same samples give a doubling gain error of 0.074 % at worst. An earlier run on the
-schematic core (commit 752be7c) gave 2.40 mV mean and 6.12 mV sigma.
+fit for that reason. The same samples give a doubling gain error of 0.064 % at worst. The run before the
+bias bank and comparators were drawn (commit 9e82196) gave 1.79 mV mean and 5.72 mV sigma, and one on the
+schematic core (commit 752be7c) 2.40 mV and 6.12 mV.
+
+`make offset-sources` splits the OTA's input-referred offset by device from the kit's Pelgrom coefficients
+and each device's gm at tt in unity feedback (schematic):
+
+| Source | gm/Id | Input-referred sigma |
+|---|---|---|
+| input pair, eight fingers of W 15 L 1.5, pfet_01v8_lvt | 13.6 /V | 1.62 mV |
+| nMOS mirror, two devices of W 6 L 1.5, nfet_01v8_lvt | 12.4 /V | 2.35 mV |
+| both | | 2.86 mV |
+
+Twice 2.86 mV is 5.7 mV, the residue offset's sigma, so the mirror carries two thirds of its variance.
+doc/failures.md has the attempt to enlarge it.
 
 The threshold error of each comparator adds the three terms at 3 sigma with the same sign:
 
 | Term | Comparator high | Comparator low | Run |
 |---|---|---|---|
-| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 18.78 mV | 15.36 mV | comparator rows, 30 samples at tt, CI run of commit 8cfb3ab |
-| residue offset, worst end of mean +- 3 sigma | 18.95 mV | 18.95 mV | `make offset-run` |
+| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 32.13 mV | 10.26 mV | comparator rows, 30 samples at tt, drawn comparator, commit 521c22f |
+| residue offset, worst end of mean +- 3 sigma | 19.39 mV | 19.39 mV | `make offset-run` |
 | reference ladder error | 5.00 mV | 5.00 mV | plan allowance, not simulated |
-| total | 42.73 mV | 39.31 mV | |
+| total | 56.52 mV | 34.65 mV | |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV | |
 
-The thresholds keep 44.8 mV of the redundancy at worst. The residue offset takes more than its share, but
-the comparators take less than a third of their 60 mV, so the sum holds. The comparator figures are
-schematic: comparator_high -8.21 to 18.78 mV and comparator_low -11.29 to 15.36 mV.
+The thresholds keep 31.0 mV of the redundancy at worst. Both the residue offset and the high comparator
+take more than their shares (15 and 30 mV), and the sum still holds. The comparator figures are
+extracted: comparator_high -14.22 to 32.13 mV and comparator_low -10.26 to 9.71 mV.
+
+## Slow mode on the whole converter
+
+`make convert-slow` converts the sixteen levels in slow mode at ss_hot and ff_hot (runs/slow.toml, one
+process a corner, 272.6 us of simulated time). The input steps lie a quarter clock after a clock edge,
+because a step on the edge stopped the run at 153.1 us with "timestep too small". The last run (commit
+87ade81) had the extracted core with the schematic comparators and bias bank.
+
+| Corner | convert.error_lsb | Common offset | Codes | Time |
+|---|---|---|---|---|
+| ss_hot | 0.4775 LSB | -0.563 LSB | -116 -100 -85 -70 -54 -39 -24 -8 7 22 38 53 69 84 99 115 | 19.4 minutes of one core |
+| ff_hot | 0.4950 LSB | -0.375 LSB | -116 -100 -85 -69 -54 -39 -23 -8 7 23 38 53 69 84 99 115 | 19.4 minutes of one core |
 
 ## Crossings
 
