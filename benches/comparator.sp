@@ -41,9 +41,11 @@ xthr_q vqn thr thr_q vdd 0 tgate
 xthr_mid vmid thr thr_mid vdd 0 tgate
 
 * WIRE LOADS
-* These follow the estimates in spice/core.spice.
-cw_sig sig 0 20f
-cw_thr thr 0 10f
+* sig and thr carry the extracted core's wiring (36 fF each, most of it to nets that are quiet while the
+* comparators decide) and the routes of spice/semper_cycle.spice to the comparators, because the kick of
+* one comparator divides over that capacitance.
+cw_sig sig 0 44f     $ 36 fF in the core, 8 fF route
+cw_thr thr 0 40f     $ 36 fF in the core, 4 fF route
 cw_vout vout 0 30f
 
 * COMPARATORS

@@ -33,120 +33,160 @@ is open.
 
 ## Results
 
-"CI run" is the run of `bash .ci/run` on a clean clone with an empty HOME, which runs `signoff run` on
-signoff/semper_cycle.toml (kind models: converter benches on the extracted core, block benches on the
-schematic) and on signoff/core.toml (kind analog: the drawn core alone, DRC, LVS and extraction). The
-corners are tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_hot (ff, 1.98 V, 125 C).
-The column "From" says whether the figure comes from the extracted core (with the schematic comparators
-and bias bank around it) or from the schematic.
+"CI run" is the run of `bash .ci/run` on a clean clone of commit 6c2104d with an empty HOME, which runs
+`signoff run` on signoff/semper_cycle.toml (kind models: converter benches on the drawn cells, extracted,
+block benches on the schematic) and on the three configurations of kind analog, one for each drawn cell
+(signoff/core.toml, signoff/comparator.toml, signoff/bias_bank.toml: DRC, LVS, extraction and the cell's
+own rows). The corners are tt, ss_cold (ss, 1.62 V, -40 C), ss_hot (ss, 1.62 V, 125 C) and ff_hot (ff,
+1.98 V, 125 C). The column "From" says whether the figure comes from the drawn cells, extracted (the core,
+both comparators and the bias bank), from the schematic, or from the model.
 
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
-| convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | extracted core | CI run |
-| convert | 1 LSB | 0.51 LSB | ff_hot (0.46 to 0.4775 elsewhere) | extracted core | CI run |
-| ripple, 30 mVpp at 1 MHz | 1 LSB | 1 LSB, met with no margin | every corner | extracted core | CI run |
-| ripple_10mhz (stretch) | 1 LSB | 1 LSB | ss_cold (0 to 1 elsewhere) | extracted core | CI run |
-| doubler_gain, 8 mismatch samples, both modes (both configurations) | 0.25 % | 0.1038 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
-| ota_gain, both modes | 66 dB | 69.87 dB | ss_cold, slow mode | schematic | CI run |
-| ota_phase_margin, both modes | 60 deg | 68.94 deg | ff_hot, fast mode | schematic | CI run |
-| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -8.1 to 18.7 mV | tt | schematic | CI run |
-| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.4 to 15.4 mV | tt | schematic | CI run |
-| power_fast | 900 uW | 289.5 uW | tt | extracted core | CI run |
-| power_slow | 150 uW | 47.1 uW | tt | extracted core | CI run |
-| model_dnl, both modes | 0.5 LSB | 0.063 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
-| model_inl, both modes | 0.75 LSB | 0.079 LSB | ss_cold, slow mode | model, parameters from the extracted core | CI run |
-| model_agreement, fast mode | 1 LSB | 1 LSB, met with no margin | every corner | model against the extracted core | CI run |
-| model_enob (stretch), both modes | 7.5 bits | 7.966 bits | ff_hot, slow mode | model | CI run |
+| convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | extracted | CI run |
+| convert | 1 LSB | 0.51 LSB | ff_hot (0.46 to 0.4775 elsewhere) | extracted | CI run |
+| ripple, 30 mVpp at 1 MHz | 1 LSB | 1 LSB, met with no margin | every corner | extracted | CI run |
+| ripple_10mhz (stretch) | 1 LSB | 1 LSB | tt, ss_hot, ff_hot (0 at ss_cold) | extracted | CI run |
+| doubler_gain, 8 mismatch samples, both modes (signoff/core.toml) | 0.25 % | 0.1035 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
+| ota_gain, both modes | 66 dB | 69.97 dB | ss_cold, slow mode | schematic OTA, extracted bias bank | CI run |
+| ota_phase_margin, both modes | 60 deg | 69.03 deg | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |
+| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -14.2 to 32.1 mV | tt | extracted comparators | CI run |
+| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -10.3 to 9.7 mV | tt | extracted comparators | CI run |
+| power_fast, transistors alone | 900 uW | 284.0 uW | tt | extracted | CI run |
+| power_slow, transistors alone | 150 uW | 46.6 uW | tt | extracted | CI run |
+| model_dnl, both modes | 0.5 LSB | 0.102 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
+| model_inl, both modes | 0.75 LSB | 0.086 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
+| model_agreement, fast mode | 1 LSB | 1 LSB on one code | tt and ss_hot (0 at ss_cold and ff_hot) | model against the extracted converter | CI run |
+| model_enob (stretch), both modes | 7.5 bits | 7.970 bits | ff_hot, fast mode | model | CI run |
 | controller_bench | 0 failures | 0 of 10,288 codes | | Icarus, controller in the model | CI run |
 | controller_reset | 0 unknown | 0 | | Icarus, controller alone | CI run |
 | flow_violations | 0 | 0 (routing DRC and antenna) | | OpenROAD, sky130hd | CI run |
-| flow_setup_slack, 5 % derate | 0 ns | 7.259 ns | ss, 1.60 V, -40 C | OpenROAD, sky130hd | CI run |
-| flow_hold_slack, 5 % derate | 0 ns | 0.162 ns | ff, 1.95 V, -40 C | OpenROAD, sky130hd | CI run |
+| flow_setup_slack, 5 % derate | 0 ns | 6.300 ns | ss, 1.60 V, -40 C | OpenROAD, sky130hd | CI run |
+| flow_hold_slack, 5 % derate | 0 ns | 0.155 ns | ff, 1.95 V, -40 C | OpenROAD, sky130hd | CI run |
 
-The project's own rows, kept from the design review:
+The project's own rows, kept from the design reviews:
 
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
-| convert_mismatch, sixteen levels, 4 mismatch samples | 1 LSB | 0.495 LSB | tt, sample 2 | extracted core | CI run |
-| core_step_settling, tick 6 against 8 ticks later, both modes | 0.02 % | 0.0157 % | ss_hot, fast mode | extracted core | CI run |
-| sum_low and sum_high, summing node | 0.17 to 1.52 V | 0.521 to 1.139 V | ss_hot, ff_hot | extracted core | CI run |
+| convert_mismatch, sixteen levels, 4 mismatch samples | 1 LSB | 0.495 LSB | tt, sample 2 | extracted | CI run |
+| core_step_settling, tick 6 against 8 ticks later, both modes | 0.02 % | 0.0164 % | ss_hot, fast mode | extracted | CI run |
+| sum_low and sum_high, summing node | 0.17 to 1.52 V | 0.521 to 1.134 V | ss_hot, ff_hot | extracted | CI run |
 | feedback_factor, whole load on sum, both modes | 0.37 | 0.453 | ff_hot, fast mode | schematic | CI run |
 | reset_loop_margin, unity feedback through rst, both modes | 45 deg | 80.5 deg | ss_cold, fast mode | schematic | CI run |
 | reset_loop_settling, error at tick 6 after a 0.35 V step | 0.01 % | 0.0006 % | ss_hot, fast mode | schematic | CI run |
 | reset_loop_overshoot | 1 % | 0.0018 % | ss_cold, fast mode | schematic | CI run |
-| ota_headroom, least vds - vdsat | 50 mV | 74.8 mV | ss_cold, 1.605 V, fast mode | schematic | CI run |
-| ota_swing, least gain over 0.35 to 1.05 V | 66 dB | 69.14 dB | ff_hot, fast mode | schematic | CI run |
+| ota_headroom, least vds - vdsat | 50 mV | 73.2 mV | ss_cold, 1.605 V, fast mode | schematic OTA, extracted bias bank | CI run |
+| ota_swing, least gain over 0.35 to 1.05 V | 66 dB | 69.46 dB | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |
 | tgate_ron_cold, over 0.35 to 1.05 V | 1 kOhm | 0.782 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | nswitch_ron_cold, within 20 mV of vmid | 1 kOhm | 0.532 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tswitch_ron_cold, within 20 mV of vmid | 2 kOhm | 1.241 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tgate_ron_typical | 1 kOhm | 0.205 kOhm | tt | schematic | CI run |
-| comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 7.74 ns | ss_cold, 1.605 V | schematic | CI run |
-| noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (228 uV) | ff_hot, fast mode | schematic | CI run |
+| comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 9.49 ns | ss_cold, 1.605 V, at vqn | extracted comparator | CI run |
+| comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 32.1 mV, missed (listed in signoff/pending) | tt | extracted comparators | CI run |
+| comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | -10.3 mV | tt | extracted comparators | CI run |
+| controller_power_fast, report_power with the bench's activity | 120 uW | 110.7 uW | tt | OpenROAD, routed controller | CI run |
+| controller_power_slow, the same in slow mode | 40 uW | 30.4 uW | tt | OpenROAD, routed controller | CI run |
+| noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (226 uV) | ff_hot, fast mode | schematic | CI run |
+| core_area, coupling_quiet_nodes, strap_balance (signoff/core.toml) | see "Drawn cells" | met | | extracted core | CI run |
+| comparator_resolve and comparator_area (signoff/comparator.toml) | 10 ns, 600 um2 | 9.49 ns, 288.9 um2 | ss_cold, 1.605 V | extracted comparator | CI run |
+| bias_ratio, fast-to-slow current ratio against 8, 30 samples, mean +- 3 sigma (signoff/bias_bank.toml) | +-3 % | -2.19 to 2.33 % | tt | extracted bias bank | CI run |
+| bias_bank_area (signoff/bias_bank.toml) | 1,200 um2 | 956.6 um2 | | extracted bias bank | CI run |
 
 The ripple rows count whole codes. The ripple bench also prints the largest disturbance of the stored
-residue at the sampling instants, referred to the input: 0.31 LSB under 1 MHz ripple (ff_hot) and
-0.21 LSB under 10 MHz ripple (ff_hot), extracted core, CI run. One code still moves at tt, because its
-level sits near a code edge.
+residue at the sampling instants, referred to the input: 0.43 LSB under 1 MHz ripple (ff_hot) and
+0.34 LSB under 10 MHz ripple (ff_hot), drawn cells, extracted, CI run. Up to the commit before the
+converter deck was built in one place (benches/converter_deck.py), the ripple bench included the
+schematic core after signoff's netlist, so its figures of earlier runs (0.31 and 0.21 LSB) came from the
+schematic core. One code still moves at three corners, because its level sits near a code edge.
 
-The RSD redundancy is shown by `make technique` on the extracted core at tt: with vqp and vqn both moved
-by -50 mV the sixteen codes are those of the nominal thresholds (convert.error_lsb 0.4775 LSB), and with
-+50 mV one code moves by one (0.495 LSB). On the schematic core, +200 mV, past the 87.5 mV of redundancy,
-gave 25.65 LSB.
+The RSD redundancy is shown by `make technique` on the extracted core at tt, in a run before the
+comparators and bias bank were drawn: with vqp and vqn both moved by -50 mV the sixteen codes are those of the
+nominal thresholds (convert.error_lsb 0.4775 LSB), and with +50 mV one code moves by one (0.495 LSB). On
+the schematic core, +200 mV, past the 87.5 mV of redundancy, gave 25.65 LSB.
 
 ## Model
 
 model/semper_model.sv is the analog path in real numbers around rtl/controller.sv itself: sampling at
 tick 6, the flip-around doubling with C2/C1, finite OTA gain and the settling left at tick 6, the
-residue offset, the reference levels with their ladder errors, and both comparators with their decision
+residue offsets, the reference levels with their ladder errors, and both comparators with their decision
 errors, including the last decision against vmid. The model bench (benches/model.py) first simulates at
 the run's corner and mode the OTA in the amplify state (gain and feedback factor, schematic), one doubler
-run of the extracted core (both pairs' slopes, their intercepts as each pair's residue offset, and the
-share of the largest step left at tick 6) and the two comparators (nominal decision errors, to 3.2 mV). C2/C1 is
-what the measured slope leaves once the loop gain and the settling are taken out. It then runs the model
-in Icarus:
+run of the extracted core (both pairs' slopes and intercepts, and the share of the largest step left at
+tick 6), the two comparators (nominal decision errors, to 3.2 mV) and the noise estimate of the noise
+row. C2/C1 is what the measured slope leaves once the loop gain and the settling are taken out.
+
+Pair A's offset depends on what it sampled. The doubler bench feeds pair A from vin, as only period 1
+does, while in periods 3, 5 and 7 pair A samples vout through the same switches as pair B. So the model
+has an offset of its own for the first doubling. In fast mode the bench converts the sixteen levels on
+the extracted converter first and reads every doubling's offset back from the stored residues at tick 6
+(benches/model_figures.py, residue_offsets). At tt the first doubling has 1.31 mV, pair A's later
+doublings -0.58 mV and pair B -0.59 mV, against intercepts of 1.37 and -0.54 mV (CI run). In slow mode,
+which has no converter run in this bench, pair A's intercept stands for the first doubling and pair B's
+for every later one. The bench then runs the model in Icarus:
 
 - DNL and INL from every code edge, bracketed by a ramp of 1/4 LSB and narrowed to 1/256 LSB, with the
-  thresholds moved by their 3-sigma spread and 5 mV of ladder error and both residue offsets by the
+  thresholds moved by their 3-sigma spread and 5 mV of ladder error and the residue offsets by the
   3-sigma spread of the offset run, in all eight combinations of signs. INL is taken against the end points.
-- The same with the comparators at the rows' bound of 60 mV, printed and gating nothing: 0.165 LSB of
-  DNL and 0.184 LSB of INL at worst (ss_cold, slow), so any comparator that meets its row is safe.
-- ENOB from a coherent 4096-point sine (1031 cycles, 0.98 of full scale).
-- In fast mode, the sixteen levels on the transistors (the extracted converter, one process) against the
-  model with the measured offset and nominal thresholds.
+- The same with the comparators at the rows' bound of 60 mV, printed and gating nothing.
+- ENOB from a coherent 4096-point sine (1031 cycles, 0.98 of full scale), without noise and with the
+  noise row's input-referred estimate added to each sample as a seeded Gaussian.
+- In fast mode, the sixteen levels against the transistor codes, with the number of codes that differ
+  and the mean difference, also for the model with the intercepts alone.
+
+| Figure, fast mode, CI run | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| codes that differ, offsets read from the converter | 1 (model +1) | 0 | 1 (model +1) | 0 |
+| codes that differ, doubler intercepts alone | 4 (mean +0.25 LSB) | 1 | 3 | 3 |
+| ENOB without and with noise | 7.976, 7.945 bits | 7.979, 7.949 | 7.977, 7.927 | 7.970, 7.910 |
+
+Two constants of benches/model.py come from 30-sample runs at tt on the drawn cells (commit 521c22f),
+named beside them: the comparators' 3-sigma spread about the mean (23.2 mV high, 10.0 mV low, the
+comparator rows' run) and the residue offset's (16.7 mV, `make offset-run`). model_dnl and model_inl rest
+on both. model_agreement and model_enob use the nominal figures of the bench's own block runs and rest on
+neither.
 
 The searches clock the controller in fast mode with the mode's own parameters, because the model's
 analog path has no time in it; the bench converts the sixteen levels in both sequences and stops if the
-codes differ. One bench run took 5.60 CPU-minutes at ss_cold in fast mode (the limit is 8) and about
-2 in slow mode (CI run). tests/test_model.py checks the model against a written-out conversion, the
-last-digit case (high comparator 75 mV high: vmid + 2.5 mV gives 0 and vmid + 2.8 mV gives 1, exactly
-floor(x/LSB)) and a 5.47 mV residue offset on both pairs, which moves all sixteen codes by exactly two.
+codes differ. tests/test_model.py checks the model against a written-out conversion (also with an offset
+of the first doubling alone), the last-digit case (high comparator 75 mV high: vmid + 2.5 mV gives 0 and
+vmid + 2.8 mV gives 1, exactly floor(x/LSB)), a 5.47 mV residue offset on both pairs, which moves all
+sixteen codes by exactly two, and 1 LSB rms of noise, which takes ENOB to 5.85 to 6.45 bits.
 
 ## Controller
 
-The controller now releases reset through a two-flop synchronizer, so the prescaler and both counters
-always leave reset on the same clock edge.
+The controller releases reset through a two-flop synchronizer, so the prescaler and both counters
+always leave reset on the same clock edge. The flops that move only on ticks (42 of 48) take a gated
+clock from one kit clock-gating cell (sky130_fd_sc_hd__dlclkp_1) enabled by the tick, so in slow mode
+they are clocked once every eight clocks. The prescaler, the synchronizer and valid stay on the free
+clock. Icarus simulates the gate as a latch open while the clock is low, ANDed with the clock.
 
 | Bench | What it checks | Result, CI run |
 |---|---|---|
-| tb/controller_tb.sv | every digit pattern in every period (including a high-but-not-low pair), over-range at both ends, mode changes and resets in the middle of a conversion, and 10,000 seeded random conversions in both modes against its own arithmetic | 0 failures in 10,288 codes, 15 s of CPU |
+| tb/controller_tb.sv | every digit pattern in every period (including a high-but-not-low pair), over-range at both ends, mode changes and resets in the middle of a conversion, and 10,000 seeded random conversions in both modes against its own arithmetic | 0 failures in 10,288 codes |
 | tb/reset_tb.sv | every output bit of the controller while reset is held and for three conversions after release, at eleven release offsets down to 1 ps from the edge, both modes | 0 unknown bits |
-| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, then OpenSTA at each Liberty corner alone | 0 violations, setup slack 7.259 ns (ss, -40 C), hold slack 0.162 ns (ff, -40 C), 3,211 um2 of cells, 135 s |
+| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate and a clock tree of clkbuf_2, OpenSTA at each Liberty corner alone, then report_power at tt on the routed design with a VCD of the routed netlist in each mode (tb/power_tb.sv, 200 fast and 50 slow conversions with seeded random decisions) | 0 violations, setup slack 6.300 ns (ss, -40 C), hold slack 0.155 ns (ff, -40 C), 2,929 um2 of cells; 110.7 uW in fast mode and 30.4 uW in slow mode |
 
-The worst setup path is the output port fast; the longest register path (period to sum) has 19.8 ns of
-slack. The parasitics come from the flow's one nominal extraction at every corner.
+| Controller power at tt, CI run | Clock tree | Flops | Logic | Total |
+|---|---|---|---|---|
+| fast mode | 27.4 uW | 67.0 uW | 16.3 uW | 110.7 uW |
+| slow mode | 9.4 uW | 17.2 uW | 3.8 uW | 30.4 uW |
+
+The stock clock tree (clkbuf_16 with delay buffers on the free branch to match the gate's delay) drew
+60 uW in slow mode on the free branch alone, so CTS_ARGS asks for clkbuf_2 and no insertion-delay
+matching. The parasitics come from the flow's one nominal extraction at every corner.
 
 ## Faults
 
 | Fault | Patch | Caught by | Figures |
 |---|---|---|---|
-| the bias bank's vbp diode drawn 4 um wide instead of 40 um | tests/faults/bias_diode_narrow.patch | ota_gain | ota_gain 42.3 dB at ff_hot, fast mode (69.9 dB clean at worst). The model at ff_hot, fast mode (make fault-model, run on the sources of 8f923da, whose model took one residue offset for both pairs): INL 5.0 LSB, a missing code, ENOB 5.68 bits, where the clean CI run gives 0.037 LSB and 7.972 bits |
+| the bias bank's vbp diode drawn 4 um wide instead of 40 um, in the schematic and in the layout | tests/faults/bias_diode_narrow.patch | ota_gain | ota_gain 45.0 dB at ff_hot, fast mode, on the extracted bank (72.2 dB clean), signoff sim on the sources of 6035ecf. The model at ff_hot, fast mode (make fault-model, run on the sources of 8f923da with the schematic bank): INL 5.0 LSB, a missing code, ENOB 5.68 bits |
 | the tgate's pMOS gate on en_mid, one driver stage early | tests/faults/tgate_pmos_gate_early_stage.patch | tgate_ron_cold | 4,264 kOhm at ss_cold, 1.605 V |
 | d = +1 taken from cmp_hi alone, so a crossed pair reads +1 | tests/faults/crossed_pair_as_plus.patch | controller_bench | 38 failures |
 | C1A_2 strapped to c2a in the layout (signoff/core.toml) | tests/faults/c1a_unit_on_c2a.patch | lvs | LVS mismatch |
 
 Every fault passes its check in the CI run (faults 3 of 3 and 1 of 1).
 
-## Drawn core
+## Drawn cells
 
 layout/core.tcl places the capacitor array in the middle, in the schematic's common-centroid order (row
 one C1A_1 C2A_1 C1B_1 C2B_1, row two C2B_2 C1B_2 C2A_2 C1A_2) inside grounded strips and dummies at the
@@ -155,45 +195,61 @@ in common centroid (ABBABAAB) on its own n-well tied to the tail, with the summi
 shield right above it. The large OTA devices are drawn as few 25 and 30 um fingers, because the
 extraction keeps one device per finger. The sixteen transmission gates are two rows sharing one vdd rail.
 
+layout/comparator.tcl draws the input pair as a cross quad of W 2 halves with a dummy at both ends of
+each row, inside a p+ guard ring on vss, so that drain_p and drain_n see mirrored wiring (0.015 fF
+apart). The cross-coupled pairs and reset devices are symmetric about the cell's axis, the strobe runs on
+two tracks of one length outside the latch tracks, and the SR latch and strobe buffer sit at the far end
+from the inputs. layout/bias_bank.tcl draws the ibias diode (eight units), the unit and the group of seven
+in two rows of ten L 10 fingers with a dummy at both ends of each row. The diode takes the outer columns
+and the group the inner ones, with their centroids within 0.07 of a finger. The vbp and vbn diodes sit
+beside them.
+
 | Figure | Value | Budget | Run |
 |---|---|---|---|
-| area (CELL.area_um2 of the LVS check) | 14,876 um2 (96.9 x 153.6 um) | 15,000 um2 | CI run, core_area row |
-| DRC, KLayout deck and Magic full rules | no violation | none | CI run |
-| LVS | 222 devices and 33 ports match | match | CI run |
-| coupling onto sum, ta and tb from vout, sig and the other pair's bottom plates | 0.436 fF (sum to vout 0.020 fF) | 0.5 fF | CI run, coupling_quiet_nodes row |
-| own-plate fringe, ta to c1a against ta to c2a (and tb) | 45.57 against 45.73 fF, 0.158 fF apart | 0.2 fF | CI run, strap_balance row |
+| core area (CELL.area_um2 of the LVS check) | 14,876 um2 (96.9 x 153.6 um) | 15,000 um2 | CI run, core_area row |
+| comparator area | 288.9 um2 (11.4 x 25.3 um) | 600 um2 | CI run, comparator_area row |
+| bias bank area | 956.6 um2 | 1,200 um2 | CI run, bias_bank_area row |
+| DRC, KLayout deck and Magic full rules | no violation in any cell | none | CI run |
+| LVS of the core | 222 devices and 33 ports match | match | CI run |
+| coupling onto sum, ta and tb from vout, sig and the other pair's bottom plates | 0.436 fF | 0.5 fF | CI run, coupling_quiet_nodes row |
+| own-plate fringe, ta to c1a against ta to c2a (and tb) | 0.158 fF apart | 0.2 fF | CI run, strap_balance row |
 | strap resistance, by hand from the drawn widths | ta 3.2 ohm, tb 3.0 ohm, sum 7.2 ohm | 20 ohm | layout/core.tcl as drawn |
-| extracted wiring capacitance | 2,296 fF |  | CI run, pex |
+| extracted wiring capacitance | core 2,296 fF, comparator 51.7 fF, bias bank 107.1 fF |  | CI run, pex |
 | layout fault (C1A_2 strapped to c2a) | caught by LVS | caught | CI run, faults |
+
+The routes between the cells are not drawn. spice/semper_cycle.spice keeps 8 fF on sig (about 80 um of
+metal2 from the core to both comparators) and 4 fF on thr for them.
 
 ## Threshold budget
 
-`make offset-run` runs the doubler bench in fast mode at tt over 30 fixed-seed mismatch samples on the
-extracted core. The residue offset (the intercept of pair A's fit) is 1.79 mV mean and 5.72 mV sigma,
--15.37 to 18.95 mV at 3 sigma, which is over the threshold budget's 15 mV share. Each comparator's threshold adds its
-decision error at 3 sigma with kickback (18.78 mV high, 15.36 mV low, comparator rows, 30 samples,
-schematic, CI run), the residue offset at 3 sigma and 5 mV of ladder error, all with the same sign:
+`make offset-run` runs the doubler bench in fast mode at tt over 30 fixed-seed mismatch samples with the
+drawn cells. The residue offset (the intercept of pair A's fit) is 2.67 mV mean and 5.57 mV sigma, -14.06
+to 19.39 mV at 3 sigma, over the threshold budget's 15 mV share. `make offset-sources` puts two thirds of
+its variance in the OTA's nMOS mirror (doc/corners.md). Each comparator's threshold adds its decision
+error at 3 sigma with kickback (comparator rows, 30 samples, extracted comparators, CI run), the residue
+offset at 3 sigma and 5 mV of ladder error, all with the same sign:
 
 | Term | Comparator high | Comparator low |
 |---|---|---|
-| decision error with mismatch and kickback | 18.78 mV | 15.36 mV |
-| residue offset | 18.95 mV | 18.95 mV |
+| decision error with mismatch and kickback | 32.13 mV | 10.26 mV |
+| residue offset | 19.39 mV | 19.39 mV |
 | reference ladder error | 5.00 mV | 5.00 mV |
-| total | 42.73 mV | 39.31 mV |
+| total | 56.52 mV | 34.65 mV |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV |
 
-So the thresholds keep 44.8 mV of the redundancy at worst. doc/corners.md has the samples and commands.
+The thresholds keep 31.0 mV of the redundancy at worst, though the residue offset and the high
+comparator each take more than their shares (15 and 30 mV). doc/corners.md has the samples and commands.
 
 ## Corners outside CI
 
 `make crossings` runs each block's shortest bench at four crossings of the specification's ranges (ss,
 -40 C, 1.62 V; ff, 125 C, 1.62 V; ss devices with low passives; ff devices with high passives at 1.98 V),
-and the converter at ss_cold with vin at 0.36 and 1.04 V. Every row is met (block benches on the
-schematic, core benches on the extracted core), and the codes at the ends of the range are -125 and 124,
-exactly floor(x/LSB). `make sig-kick` looks at the comparators'
-reset kick on sig in tick 0 on the extracted converter: sig reaches 1.31 V at ff_hot, and vout moves by
-at most 13.4 uV in the quarter tick before the sampling instant, so the kick is gone by tick 6.
-doc/corners.md holds every figure and command.
+and the converter at ss_cold with vin at 0.36 and 1.04 V. `make convert-slow` converts the sixteen levels
+in slow mode at ss_hot and ff_hot: 0.4775 and 0.495 LSB, sixteen right codes each (extracted core with the
+schematic comparators and bias bank, commit 87ade81, 19.4 CPU-minutes a corner). `make sig-kick` looks at
+the comparators' reset kick on sig in tick 0 on the extracted converter (a run before the comparators
+were drawn): sig reaches 1.31 V at ff_hot, and vout moves by at most 13.4 uV in the quarter tick before
+the sampling instant, so the kick is gone by tick 6. doc/corners.md holds every figure and command.
 
 ## CPU
 
@@ -225,10 +281,17 @@ the rows' 60 mV) to make room for the model bench.
 
 ## Open items
 
-signoff/pending lists what is not met, and CI prints it. Every row of both configurations is met. The
-residue offset of the 30-sample run exceeds the threshold budget's 15 mV share (18.95 mV at 3 sigma), though the
-threshold sum holds and the model's DNL and INL runs carry the whole 3-sigma offset. doc/datasheet.md
-collects the figures.
+signoff/pending lists what is not met, and CI prints it. Two own rows miss, each with its best figure:
+
+- comparator_budget_high, 32.1 mV at 3 sigma against the plan's 30 mV. The tail was widened from W 0.42
+  to W 1.5 to meet the resolve time on the drawn cell, and the stronger tail lets the low comparator's
+  kick weigh more. The locked row's 60 mV holds. Two attempts are recorded in doc/failures.md.
+- residue_offset of `make offset-run`, 19.39 mV at 3 sigma against its 15 mV share. The nMOS mirror that
+  carries most of it cannot grow without widening the core past its 15,000 um2. One attempt is recorded.
+
+The threshold sum still keeps 31.0 mV of the redundancy, and the model's DNL and INL runs carry both
+spreads. signoff/semper_cycle.toml ends in SIGNOFF OPEN for the first row alone, and the three
+configurations of kind analog end in SIGNOFF PASS. doc/datasheet.md collects the figures.
 
 ## Use
 
@@ -241,14 +304,14 @@ Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make convert` | builds the leaf netlists, the controller and the drawn core, and converts the sixteen levels at tt on the extracted core, printing the codes |
+| `make convert` | builds the leaf netlists, the controller and the drawn cells, and converts the sixteen levels at tt on the extracted cells, printing the codes |
 | `bash .ci/run` | installs what is missing, builds everything, runs the unit tests and `signoff run` on each configuration in signoff/, and prints signoff/pending |
 
-Other targets: `make layout` (the drawn core, in build/layout), `make png` (its picture), `make technique`
-(the converter with vqp and vqn displaced by +50 mV and by -50 mV), `make unit` (tests of the measurement
-code), `make controller` (the controller's two benches), and the runs outside CI, `make offset-run`,
-`make crossings`, `make sig-kick` and `make fault-model` (the bias bank fault with the model bench at
-ff_hot). `make plots` draws the datasheet's curves from the run folders of the last `make signoff`, with
+Other targets: `make layout` (the three drawn cells, in build/layout), `make png` (their pictures),
+`make technique` (the converter with vqp and vqn displaced by +50 mV and by -50 mV), `make unit` (tests of
+the measurement code), `make controller` (the controller's two benches), and the runs outside CI,
+`make offset-run`, `make offset-sources`, `make crossings`, `make convert-slow`, `make sig-kick` and
+`make fault-model` (the bias bank fault with the model bench at ff_hot). `make plots` draws the datasheet's curves from the run folders of the last `make signoff`, with
 matplotlib installed from the registry into build/.
 
 ## Layout of the repository
@@ -257,13 +320,13 @@ matplotlib installed from the registry into build/.
 |---|---|
 | xschem/ | leaf cells: ota, cap_array, tgate, nswitch, tswitch, comparator, bias_bank |
 | spice/ | core.spice and semper_cycle.spice, the levels above the leaves |
-| layout/ | core.tcl for Magic, with a picture of the drawn core |
+| layout/ | core.tcl, comparator.tcl and bias_bank.tcl for Magic with basics.tcl, their drawing procedures, and a picture of each cell |
 | rtl/ | controller.sv |
 | model/ | semper_model.sv, the real-number model, and its testbench |
-| tb/ | the controller's self-checking testbench and reset test |
-| flow/ | OpenROAD flow configuration, SDC and the flow script |
+| tb/ | the controller's self-checking testbench, reset test and the power testbench of the routed netlist |
+| flow/ | OpenROAD flow configuration, SDC, the flow script and its timing and power scripts |
 | benches/ | ngspice decks and their measurement scripts |
-| signoff/ | semper_cycle.toml, core.toml, the specification's limits, the open items |
+| signoff/ | semper_cycle.toml, core.toml, comparator.toml, bias_bank.toml, the specification's limits, the open items |
 | runs/ | configurations of the runs outside CI |
 | tests/ | unit tests of the measurement code and the model, with their cases, and the planted faults |
 | doc/ | datasheet and its plots (with doc/plots.py), design review findings, corner runs, design failure notes |

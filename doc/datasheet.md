@@ -7,10 +7,10 @@ in the first bit period, with no separate sample-and-hold, and each later period
 subtracts +Vref, 0 or -Vref. Two comparators at vmid +- Vref/4 decide each digit, so their offsets land
 in the redundancy and not in the linearity. There is no trim.
 
-Every figure below names the run that made it and whether it comes from the extracted core (the drawn
-OTA, capacitor array and switches, with the schematic comparators and bias bank around them), from the
-schematic, or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit
-a740735, which runs `signoff run` on signoff/semper_cycle.toml and signoff/core.toml.
+Every figure below names the run that made it and whether it comes from the drawn cells, extracted (the
+OTA, capacitor array and switches of the core, both comparators and the bias bank), from the schematic,
+or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit 6c2104d, which runs
+`signoff run` on signoff/semper_cycle.toml and on the configurations of the three drawn cells.
 
 ## Block diagram
 
@@ -31,9 +31,9 @@ a740735, which runs `signoff run` on signoff/semper_cycle.toml and signoff/core.
 | OTA | two-stage Miller OTA, low-Vt pMOS input pair with its well on the tail, cascoded second-stage load, nulling device that follows the mode |
 | Doubler array | C1A, C2A, C1B, C2B of two 0.5 pF cap_mim_m3_1 units each, common centroid, grounded dummy strips |
 | Switches | low-Vt transmission gates, nMOS-only switches on the summing node and top plates in an isolated p-well on vmid, a T-switch for the OTA reset |
-| Comparators | two StrongARM latches with low-Vt input pairs and NAND SR latches |
-| Bias bank | mirrors of ibias, the OTA current switched by eight with the mode |
-| Controller | tick prescaler, tick and period counters, phase decode, digit capture, RSD to two's complement, reset synchronizer |
+| Comparators | two instances of one drawn StrongARM latch with a low-Vt cross-quad input pair in a guard ring and a NAND SR latch |
+| Bias bank | drawn mirrors of ibias (unit W 2 L 10), the OTA current switched by eight with the mode |
+| Controller | tick prescaler, tick and period counters, phase decode, digit capture, RSD to two's complement, reset synchronizer, a clock gate for the tick-only flops |
 
 ## Pins
 
@@ -79,59 +79,67 @@ Worst figure over the four corners and both modes unless a corner is named.
 | Parameter | Value | Limit | Where | From | Run |
 |---|---|---|---|---|---|
 | resolution | 8 bits, LSB 2.734 mV | | | | |
-| sixteen DC levels in fast mode, worst error after one common offset | 0.51 LSB | 1 LSB | ff_hot | extracted core | CI run |
-| the same with mismatch, 4 samples | 0.495 LSB | 1 LSB | tt, sample 2 | extracted core | CI run |
-| DNL, thresholds and residue offset at 3 sigma | 0.063 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
-| INL, end-point fit, same conditions | 0.079 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
-| ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.966 bits (least) | 7.5 bits (stretch) | ff_hot, slow | model | CI run |
-| model against transistors, sixteen levels | 1 LSB on any code | 1 LSB | every corner, fast | model and extracted core | CI run |
-| code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted core | CI run |
-| code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | ss_cold | extracted core | CI run |
-| stored residue moved by 1 MHz ripple, referred to the input | 0.31 LSB | | ff_hot | extracted core | CI run |
+| sixteen DC levels in fast mode, worst error after one common offset | 0.51 LSB | 1 LSB | ff_hot | extracted | CI run |
+| the same with mismatch, 4 samples | 0.495 LSB | 1 LSB | tt, sample 2 | extracted | CI run |
+| sixteen DC levels in slow mode | 0.495 LSB | 1 LSB | ff_hot (0.4775 at ss_hot) | extracted core, schematic comparators and bias bank | make convert-slow, commit 87ade81 |
+| DNL, thresholds and residue offset at 3 sigma | 0.102 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
+| INL, end-point fit, same conditions | 0.086 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
+| ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.970 bits (least) | 7.5 bits (stretch) | ff_hot, fast | model | CI run |
+| ENOB with the input-referred noise estimate added | 7.910 bits (least) | | ff_hot, fast | model | CI run |
+| model against transistors, sixteen levels | 1 LSB on one code | 1 LSB | tt and ss_hot, fast | model and extracted converter | CI run |
+| code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted | CI run |
+| code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
+| stored residue moved by 1 MHz ripple, referred to the input | 0.43 LSB | | ff_hot | extracted | CI run |
 | doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
-| output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted core | CI run |
-| residue offset, 30 mismatch samples | mean 1.79 mV, sigma 5.72 mV | | tt, fast | extracted core | make offset-run |
-| OTA DC gain in the amplify state | 69.87 dB | 66 dB | ss_cold, slow | schematic | CI run |
-| OTA phase margin in the amplify state | 68.94 deg | 60 deg | ff_hot, fast | schematic | CI run |
+| output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
+| residue offset, 30 mismatch samples | mean 2.67 mV, sigma 5.57 mV | | tt, fast | extracted | make offset-run, commit 521c22f |
+| OTA DC gain in the amplify state | 69.97 dB | 66 dB | ss_cold, slow | schematic OTA, extracted bias bank | CI run |
+| OTA phase margin in the amplify state | 69.03 deg | 60 deg | ff_hot, fast | schematic OTA, extracted bias bank | CI run |
 | feedback factor with the whole load on the summing node | 0.453 | 0.37 | ff_hot, fast | schematic | CI run |
-| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -8.1 to 18.7 mV | +-60 mV | tt | schematic | CI run |
-| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -11.4 to 15.4 mV | +-60 mV | tt | schematic | CI run |
-| comparator time to resolve 1 mV | 7.74 ns | 10 ns | ss_cold, 1.605 V | schematic | CI run |
-| input-referred noise, estimate | 0.083 LSB rms (228 uV) | 0.3 LSB | ff_hot, fast | schematic | CI run |
+| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -14.2 to 32.1 mV | +-60 mV | tt | extracted | CI run |
+| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -10.3 to 9.7 mV | +-60 mV | tt | extracted | CI run |
+| comparator time to resolve 1 mV | 9.49 ns | 10 ns | ss_cold, 1.605 V | extracted | CI run |
+| OTA bias ratio fast to slow against 8, mean +- 3 sigma of 30 samples | -2.19 to 2.33 % | +-3 % | tt | extracted bias bank | CI run |
+| input-referred noise, estimate | 0.083 LSB rms (226 uV) | 0.3 LSB | ff_hot, fast | schematic | CI run |
 
 The noise figure is an estimate: ngspice has no periodic noise analysis, so the OTA and switch noise comes
 from .noise in the amplify state and kT/C of the sampling pairs is added by hand. The model's DNL and INL
-carry the comparators' nominal decision errors at the corner plus their 3-sigma mismatch spread (13.5 and
-13.3 mV, from the comparator rows' 30 samples in the sign-off run of commit a365e5c; this CI run gives 13.4 mV
-for both), each pair's measured residue offset plus the 3-sigma spread of the offset run (17.2 mV,
-`make offset-run`, 30 samples at tt on the extracted core) and 5 mV of ladder error, in the worst of the
-eight combinations of signs. With the comparator errors at the rows' bound of 60 mV instead, the model
-gives |DNL| of 0.165 LSB and |INL| of 0.184 LSB at worst (ss_cold, slow), so every comparator that meets
-its row keeps the converter linear.
+carry the comparators' nominal decision errors at the corner plus their 3-sigma mismatch spread (23.2 and
+10.0 mV about the mean, from the comparator rows' 30 samples on the drawn comparators, commit 521c22f),
+the residue offsets read at the corner plus the 3-sigma spread of the offset run (16.7 mV, `make
+offset-run`, 30 samples at tt on the drawn cells) and 5 mV of ladder error, in the worst of the eight
+combinations of signs. The high comparator's spread exceeds the plan's 30 mV share, and the thresholds
+still keep 31 mV of the 87.5 mV redundancy.
 
 ## Power
 
-| Mode | Supply power at tt | Limit | ENOB (model, tt) | Energy per conversion step |
-|---|---|---|---|---|
-| fast, 500 kS/s | 289.5 uW | 900 uW | 7.971 bits | 2.31 pJ |
-| slow, 62.5 kS/s | 47.1 uW | 150 uW | 7.971 bits | 3.00 pJ |
+| Mode | Transistors at tt | Controller at tt | Channel | Limit | ENOB (model, tt) | Energy per conversion step |
+|---|---|---|---|---|---|---|
+| fast, 500 kS/s | 284.0 uW | 110.7 uW | 394.7 uW | 900 uW | 7.976 bits | 3.13 pJ |
+| slow, 62.5 kS/s | 46.6 uW | 30.4 uW | 77.0 uW | 150 uW | 7.973 bits | 4.90 pJ |
 
-Power comes from the whole converter on the extracted core after reset, over two valid conversions at tt
-(power bench, CI run). The controller runs in ngspice through d_cosim and draws nothing there. The power budget
-allows about 30 uW for it at 32 MHz, which the table leaves out. The energy per conversion step is the Walden
-figure, P / (2^ENOB fs).
+The transistor figure comes from the whole converter on the drawn cells, extracted, after reset, over two
+valid conversions at tt (power bench, CI run). The controller runs in ngspice through d_cosim and draws
+nothing there, so its figure comes from OpenSTA's report_power on the routed controller at tt with the
+parasitics of the flow and the switching activity of a VCD of the routed netlist converting in that mode
+(flow bench, CI run). Benches share no results, so the channel's figure is the sum of the two. In slow
+mode the tick-only flops run on a gated clock and the clock tree is built of small buffers. With the
+gate and the stock clock tree the controller drew 87.7 uW in slow mode. The energy per conversion step is the Walden figure, P / (2^ENOB fs), with
+the controller included.
 
 ## Area
 
 | Part | Area | Source |
 |---|---|---|
 | core (OTA, capacitor array, switches) | 14,876 um2 (96.9 x 153.6 um) | drawn, CELL.area_um2 of the LVS check, CI run |
-| controller | 3,211 um2 of standard cells, about 4,600 um2 placed at 70 % utilisation | cell area from the OpenROAD flow on sky130hd, CI run; the placed figure is an estimate |
-| two comparators | about 800 um2 | estimate, 31 small devices each |
-| bias bank | about 800 um2 | estimate, 169 um2 of gate |
-| total | about 21,000 um2 | estimate, against a budget of 25,000 um2 |
+| two comparators | 577.8 um2 (2 x 288.9 um2, 11.4 x 25.3 um each) | drawn, CI run |
+| bias bank | 956.6 um2 | drawn, CI run |
+| controller | 2,929 um2 of standard cells, about 4,200 um2 placed at 70 % utilisation | cell area from the OpenROAD flow on sky130hd, CI run; the placed figure is an estimate |
+| total | about 20,600 um2 | sum of the above without the routes between the cells, against a budget of 25,000 um2 |
 
-![The drawn core](../layout/core.png)
+| Core | Comparator | Bias bank |
+|---|---|---|
+| ![The drawn core](../layout/core.png) | ![The drawn comparator](../layout/comparator.png) | ![The drawn bias bank](../layout/bias_bank.png) |
 
 ## Curves
 
@@ -158,7 +166,7 @@ one mode pin, and to correct each channel's offset digitally.
   that the step of N channels at once still settles by tick 6, or the channels staggered by a tick.
 - vqp and vqn feed only comparator gates through 1 kOhm, so they load the ladder lightly. The
   comparators' kick returns through them, which the redundancy absorbs within 87.5 mV.
-- The residue offset differs from channel to channel (5.7 mV sigma at tt, about two codes), so a per-
+- The residue offset differs from channel to channel (5.6 mV sigma at tt, about two codes), so a per-
   channel offset register, measured with vin at vmid and subtracted from the code, removes it. Gain
   mismatch between channels comes from C2/C1 and is below 0.1 % (doubler_gain row), under half a code at
   full scale, so no gain correction is planned.
