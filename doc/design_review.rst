@@ -243,14 +243,14 @@ plan of the drawn blocks, came from a hand estimate of the bias bank's mismatch.
        sixteen levels at tt, ss_cold, ss_hot and ff_hot, and never lower.
      - minor
      - The doubler bench feeds pair A from vin, as only period 1 does. Read back from the extracted
-       converter's stored residues at tt, the first doubling has 1.18 mV of offset and pair A's later
-       doublings -0.57 mV, like pair B (-0.58 mV), against intercepts of 1.37 and -0.53 mV. The model
+       converter's stored residues at tt (CI run), the first doubling has 1.31 mV of offset and pair A's
+       later doublings -0.58 mV, like pair B (-0.59 mV), against intercepts of 1.37 and -0.54 mV. The model
        takes an offset of its own for the first doubling. In fast mode it takes all three from the
        converter run; in slow mode pair A's intercept stands for the first doubling and pair B's for
        the later ones.
      - The model bench prints the codes that differ and the mean difference, with the converter's
-       offsets and with the intercepts. At tt: 0 codes differ (0 LSB) against 4 (mean 0.25 LSB) with
-       the intercepts. tests/test_model.py checks the first-doubling offset against a written-out
+       offsets and with the intercepts. CI run, fast mode: 1, 0, 1 and 0 codes differ at tt, ss_cold,
+       ss_hot and ff_hot (model one code high), against 4, 1, 3 and 3 with the intercepts. tests/test_model.py checks the first-doubling offset against a written-out
        conversion, and tests/test_model_figures.py the read-back on synthetic residues.
    * - The residue offset exceeded its 15 mV share of the threshold budget (18.95 mV at 3 sigma), with
        no attempt recorded.
@@ -264,8 +264,7 @@ plan of the drawn blocks, came from a hand estimate of the bias bank's mismatch.
    * - The model's ENOB carried no noise.
      - minor
      - The sine takes the noise row's input-referred estimate as a seeded Gaussian on each sample.
-     - The model bench prints enob_bits and enob_noise_bits (7.977 and 7.947 bits at tt, fast, with
-       177 uV rms). tests/test_model.py: 1 LSB rms of noise gives 5.85 to 6.45 bits, and the same
+     - The model bench prints enob_bits and enob_noise_bits (7.976 and 7.945 bits at tt, fast, CI run). tests/test_model.py: 1 LSB rms of noise gives 5.85 to 6.45 bits, and the same
        seed repeats the figure.
    * - No power figure held the controller, which draws nothing in d_cosim. report_power on the
        landed flow gave 113 uW at tt, and slow mode's flops all took the 32 MHz clock, so the channel

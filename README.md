@@ -33,7 +33,7 @@ is open.
 
 ## Results
 
-"CI run" is the run of `bash .ci/run` on a clean clone of commit 6c2104d with an empty HOME, which runs
+"CI run" is the run of `bash .ci/run` on a clean clone of commit a3a8564 with an empty HOME, which runs
 `signoff run` on signoff/semper_cycle.toml (kind models: converter benches on the drawn cells, extracted,
 block benches on the schematic) and on the three configurations of kind analog, one for each drawn cell
 (signoff/core.toml, signoff/comparator.toml, signoff/bias_bank.toml: DRC, LVS, extraction and the cell's
@@ -50,8 +50,8 @@ both comparators and the bias bank), from the schematic, or from the model.
 | doubler_gain, 8 mismatch samples, both modes (signoff/core.toml) | 0.25 % | 0.1035 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
 | ota_gain, both modes | 66 dB | 69.97 dB | ss_cold, slow mode | schematic OTA, extracted bias bank | CI run |
 | ota_phase_margin, both modes | 60 deg | 69.03 deg | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |
-| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -14.2 to 32.1 mV | tt | extracted comparators | CI run |
-| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -10.3 to 9.7 mV | tt | extracted comparators | CI run |
+| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -14.2 to 31.9 mV | tt | extracted comparators | CI run |
+| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -10.4 to 9.7 mV | tt | extracted comparators | CI run |
 | power_fast, transistors alone | 900 uW | 284.0 uW | tt | extracted | CI run |
 | power_slow, transistors alone | 150 uW | 46.6 uW | tt | extracted | CI run |
 | model_dnl, both modes | 0.5 LSB | 0.102 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
@@ -82,8 +82,8 @@ The project's own rows, kept from the design reviews:
 | tswitch_ron_cold, within 20 mV of vmid | 2 kOhm | 1.241 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tgate_ron_typical | 1 kOhm | 0.205 kOhm | tt | schematic | CI run |
 | comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 9.49 ns | ss_cold, 1.605 V, at vqn | extracted comparator | CI run |
-| comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 32.1 mV, missed (listed in signoff/pending) | tt | extracted comparators | CI run |
-| comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | -10.3 mV | tt | extracted comparators | CI run |
+| comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 31.9 mV, missed (listed in signoff/pending) | tt | extracted comparators | CI run |
+| comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | -10.4 mV | tt | extracted comparators | CI run |
 | controller_power_fast, report_power with the bench's activity | 120 uW | 110.7 uW | tt | OpenROAD, routed controller | CI run |
 | controller_power_slow, the same in slow mode | 40 uW | 30.4 uW | tt | OpenROAD, routed controller | CI run |
 | noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (226 uV) | ff_hot, fast mode | schematic | CI run |
@@ -93,7 +93,7 @@ The project's own rows, kept from the design reviews:
 | bias_bank_area (signoff/bias_bank.toml) | 1,200 um2 | 956.6 um2 | | extracted bias bank | CI run |
 
 The ripple rows count whole codes. The ripple bench also prints the largest disturbance of the stored
-residue at the sampling instants, referred to the input: 0.43 LSB under 1 MHz ripple (ff_hot) and
+residue at the sampling instants, referred to the input: 0.42 LSB under 1 MHz ripple (ff_hot) and
 0.34 LSB under 10 MHz ripple (ff_hot), drawn cells, extracted, CI run. Up to the commit before the
 converter deck was built in one place (benches/converter_deck.py), the ripple bench included the
 schematic core after signoff's netlist, so its figures of earlier runs (0.31 and 0.21 LSB) came from the
@@ -137,7 +137,7 @@ for every later one. The bench then runs the model in Icarus:
 |---|---|---|---|---|
 | codes that differ, offsets read from the converter | 1 (model +1) | 0 | 1 (model +1) | 0 |
 | codes that differ, doubler intercepts alone | 4 (mean +0.25 LSB) | 1 | 3 | 3 |
-| ENOB without and with noise | 7.976, 7.945 bits | 7.979, 7.949 | 7.977, 7.927 | 7.970, 7.910 |
+| ENOB without and with noise | 7.976, 7.945 bits | 7.979, 7.950 | 7.977, 7.927 | 7.970, 7.912 |
 
 Two constants of benches/model.py come from 30-sample runs at tt on the drawn cells (commit 521c22f),
 named beside them: the comparators' 3-sigma spread about the mean (23.2 mV high, 10.0 mV low, the
@@ -231,13 +231,13 @@ offset at 3 sigma and 5 mV of ladder error, all with the same sign:
 
 | Term | Comparator high | Comparator low |
 |---|---|---|
-| decision error with mismatch and kickback | 32.13 mV | 10.26 mV |
+| decision error with mismatch and kickback | 31.94 mV | 10.38 mV |
 | residue offset | 19.39 mV | 19.39 mV |
 | reference ladder error | 5.00 mV | 5.00 mV |
-| total | 56.52 mV | 34.65 mV |
+| total | 56.33 mV | 34.77 mV |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV |
 
-The thresholds keep 31.0 mV of the redundancy at worst, though the residue offset and the high
+The thresholds keep 31.2 mV of the redundancy at worst, though the residue offset and the high
 comparator each take more than their shares (15 and 30 mV). doc/corners.md has the samples and commands.
 
 ## Corners outside CI
@@ -259,37 +259,41 @@ every run on one thread, 8 cores in all.
 
 | Bench | Runs | CPU | Longest run |
 |---|---|---|---|
-| doubler, signoff/core.toml | 64 | 44.4 min | 51 s |
-| doubler, signoff/semper_cycle.toml | 64 | 43.7 min | 46 s |
-| comparator (30 samples at tt) | 30 | 33.9 min | 71 s |
-| convert (four corners and four mismatch samples at tt) | 8 | 32.3 min | 258 s |
-| model (block runs, the model, and the extracted converter in fast mode) | 8 | 29.6 min | 345 s |
-| ripple_10mhz (a clean and a rippled process a corner) | 4 | 20.6 min | 321 s |
-| ripple | 4 | 20.3 min | 312 s |
-| core_settle | 9 | 11.3 min | 82 s |
-| reset_loop | 8 | 6.6 min | 73 s |
-| power | 2 | 3.8 min | 190 s |
-| flow | 1 | 2.3 min | 135 s |
-| ota | 8 | 1.0 min | 13 s |
-| controller, noise, ota_headroom, ota_swing, tgate_ron, comparator_resolve, coupling | 19 | 1.0 min | 29 s |
-| DRC, LVS, extraction and the four faults |  | under 1 min |  |
+| doubler, signoff/core.toml | 64 | 54.2 min | 67 s |
+| comparator (30 samples at tt, extracted comparators) | 30 | 51.6 min | 111 s |
+| model (block runs, the extracted converter in fast mode, the model) | 8 | 38.1 min | 426 s |
+| ripple (a clean and a rippled process a corner) | 4 | 38.1 min | 602 s |
+| ripple_10mhz | 4 | 37.1 min | 581 s |
+| convert (four corners and four mismatch samples at tt) | 8 | 34.5 min | 296 s |
+| core_settle | 9 | 15.8 min | 127 s |
+| reset_loop | 8 | 11.8 min | 131 s |
+| power | 2 | 5.2 min | 251 s |
+| flow (with the power testbench and report) | 1 | 2.6 min | 154 s |
+| ota | 8 | 1.6 min | 24 s |
+| comparator_resolve (both configurations), controller, noise, ota_headroom, ota_swing, tgate_ron, coupling, bias_ratio | 50 | 2.2 min | 41 s |
+| DRC, LVS and extraction of three cells and the four faults |  | about 2 min |  |
 
-The CI run (commit a740735) took 34.6 minutes of wall time and 252.5 CPU-minutes (`/usr/bin/time` over
-`bash .ci/run`) on 8 cores, under the 300 CPU-minutes allowed, and ended in SIGNOFF PASS for both
-configurations. The comparator's search was cut from nine halvings to eight (a bracket of 0.8 mV against
-the rows' 60 mV) to make room for the model bench.
+The CI run (commit a3a8564) took 40.4 minutes of wall time and 294.7 CPU-minutes (`/usr/bin/time` over
+`bash .ci/run`) on 8 cores, within the 300 CPU-minutes allowed, and ended in SIGNOFF PASS for the core,
+the comparator and the bias bank and SIGNOFF OPEN for semper_cycle, whose one failing row is listed in
+signoff/pending. The ripple rows on the extracted cells cost about 35 CPU-minutes more than on the
+schematic core, and the drawn comparators about 18 more in the comparator bench. The doubler left
+semper_cycle.toml (44 CPU-minutes), and the converter decks let the step grow to 4 ns under the
+simulator's error control, which took a converter run at tt from 416 to 334 s for the same codes. The
+margin to the budget is 5 CPU-minutes.
 
 ## Open items
 
 signoff/pending lists what is not met, and CI prints it. Two own rows miss, each with its best figure:
 
-- comparator_budget_high, 32.1 mV at 3 sigma against the plan's 30 mV. The tail was widened from W 0.42
-  to W 1.5 to meet the resolve time on the drawn cell, and the stronger tail lets the low comparator's
-  kick weigh more. The locked row's 60 mV holds. Two attempts are recorded in doc/failures.md.
+- comparator_budget_high, 31.9 mV at 3 sigma against the plan's 30 mV. The tail was widened from W 0.42
+  to W 1.5 to meet the resolve time on the drawn cell, and the bench then took the converter's load on
+  sig, which moved the figure by 0.2 mV only, so the spread is mismatch (sigma 7.7 mV against 3.3 mV for
+  the low comparator). The locked row's 60 mV holds. Three attempts are recorded in doc/failures.md.
 - residue_offset of `make offset-run`, 19.39 mV at 3 sigma against its 15 mV share. The nMOS mirror that
   carries most of it cannot grow without widening the core past its 15,000 um2. One attempt is recorded.
 
-The threshold sum still keeps 31.0 mV of the redundancy, and the model's DNL and INL runs carry both
+The threshold sum still keeps 31.2 mV of the redundancy, and the model's DNL and INL runs carry both
 spreads. signoff/semper_cycle.toml ends in SIGNOFF OPEN for the first row alone, and the three
 configurations of kind analog end in SIGNOFF PASS. doc/datasheet.md collects the figures.
 

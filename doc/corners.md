@@ -65,15 +65,15 @@ The threshold error of each comparator adds the three terms at 3 sigma with the 
 
 | Term | Comparator high | Comparator low | Run |
 |---|---|---|---|
-| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 32.13 mV | 10.26 mV | comparator rows, 30 samples at tt, drawn comparator, commit 521c22f |
+| decision error with mismatch and kickback, worst end of mean +- 3 sigma | 31.94 mV | 10.38 mV | comparator rows, 30 samples at tt, drawn comparator, CI run of commit a3a8564 |
 | residue offset, worst end of mean +- 3 sigma | 19.39 mV | 19.39 mV | `make offset-run` |
 | reference ladder error | 5.00 mV | 5.00 mV | plan allowance, not simulated |
-| total | 56.52 mV | 34.65 mV | |
+| total | 56.33 mV | 34.77 mV | |
 | redundancy, Vref/4 | 87.5 mV | 87.5 mV | |
 
-The thresholds keep 31.0 mV of the redundancy at worst. Both the residue offset and the high comparator
+The thresholds keep 31.2 mV of the redundancy at worst. Both the residue offset and the high comparator
 take more than their shares (15 and 30 mV), and the sum still holds. The comparator figures are
-extracted: comparator_high -14.22 to 32.13 mV and comparator_low -10.26 to 9.71 mV.
+extracted: comparator_high -14.19 to 31.94 mV and comparator_low -10.38 to 9.69 mV.
 
 ## Slow mode on the whole converter
 

@@ -9,7 +9,7 @@ in the redundancy and not in the linearity. There is no trim.
 
 Every figure below names the run that made it and whether it comes from the drawn cells, extracted (the
 OTA, capacitor array and switches of the core, both comparators and the bias bank), from the schematic,
-or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit 6c2104d, which runs
+or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit a3a8564, which runs
 `signoff run` on signoff/semper_cycle.toml and on the configurations of the three drawn cells.
 
 ## Block diagram
@@ -85,19 +85,19 @@ Worst figure over the four corners and both modes unless a corner is named.
 | DNL, thresholds and residue offset at 3 sigma | 0.102 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
 | INL, end-point fit, same conditions | 0.086 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
 | ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.970 bits (least) | 7.5 bits (stretch) | ff_hot, fast | model | CI run |
-| ENOB with the input-referred noise estimate added | 7.910 bits (least) | | ff_hot, fast | model | CI run |
+| ENOB with the input-referred noise estimate added | 7.912 bits (least) | | ff_hot, fast | model | CI run |
 | model against transistors, sixteen levels | 1 LSB on one code | 1 LSB | tt and ss_hot, fast | model and extracted converter | CI run |
 | code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted | CI run |
 | code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
-| stored residue moved by 1 MHz ripple, referred to the input | 0.43 LSB | | ff_hot | extracted | CI run |
+| stored residue moved by 1 MHz ripple, referred to the input | 0.42 LSB | | ff_hot | extracted | CI run |
 | doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
 | output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
 | residue offset, 30 mismatch samples | mean 2.67 mV, sigma 5.57 mV | | tt, fast | extracted | make offset-run, commit 521c22f |
 | OTA DC gain in the amplify state | 69.97 dB | 66 dB | ss_cold, slow | schematic OTA, extracted bias bank | CI run |
 | OTA phase margin in the amplify state | 69.03 deg | 60 deg | ff_hot, fast | schematic OTA, extracted bias bank | CI run |
 | feedback factor with the whole load on the summing node | 0.453 | 0.37 | ff_hot, fast | schematic | CI run |
-| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -14.2 to 32.1 mV | +-60 mV | tt | extracted | CI run |
-| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -10.3 to 9.7 mV | +-60 mV | tt | extracted | CI run |
+| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -14.2 to 31.9 mV | +-60 mV | tt | extracted | CI run |
+| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -10.4 to 9.7 mV | +-60 mV | tt | extracted | CI run |
 | comparator time to resolve 1 mV | 9.49 ns | 10 ns | ss_cold, 1.605 V | extracted | CI run |
 | OTA bias ratio fast to slow against 8, mean +- 3 sigma of 30 samples | -2.19 to 2.33 % | +-3 % | tt | extracted bias bank | CI run |
 | input-referred noise, estimate | 0.083 LSB rms (226 uV) | 0.3 LSB | ff_hot, fast | schematic | CI run |
@@ -109,7 +109,7 @@ carry the comparators' nominal decision errors at the corner plus their 3-sigma 
 the residue offsets read at the corner plus the 3-sigma spread of the offset run (16.7 mV, `make
 offset-run`, 30 samples at tt on the drawn cells) and 5 mV of ladder error, in the worst of the eight
 combinations of signs. The high comparator's spread exceeds the plan's 30 mV share, and the thresholds
-still keep 31 mV of the 87.5 mV redundancy.
+still keep 31.2 mV of the 87.5 mV redundancy.
 
 ## Power
 

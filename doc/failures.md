@@ -122,8 +122,8 @@ edge, and `make convert-slow` converts the sixteen levels in slow mode at ss_hot
 The model took pair A's residue offset from the doubler bench, which feeds pair A from vin. In the
 converter only period 1 doubles a sample of vin. In periods 3, 5 and 7 pair A samples vout through the
 same switches as pair B, and its offset there is pair B's. Read back from the stored residues of the
-extracted converter at tt, the first doubling has 1.18 mV, pair A's later ones -0.57 mV and pair B
--0.58 mV, against intercepts of 1.37 and -0.53 mV. Applying 1.37 mV to every doubling of pair A made the
+extracted converter at tt (before the comparators and bias bank were drawn), the first doubling has
+1.18 mV, pair A's later ones -0.57 mV and pair B -0.58 mV, against intercepts of 1.37 and -0.53 mV. Applying 1.37 mV to every doubling of pair A made the
 model read one code high on 4 of the sixteen levels. The model now has an offset for the first doubling
 of its own.
 
@@ -161,3 +161,12 @@ vin path, and over 30 samples at tt it spreads from -14.2 to 32.1 mV at 3 sigma 
 (the locked row's 60 mV holds). About 0.6 fF of wiring between drain_p and inp adds to the kick. Moving
 the top row's gate contacts into the gap may cut it, and that is not tried yet. The row stays listed in
 signoff/pending.
+
+## Comparator bench with the drawn core's load on sig
+The third attempt at the high comparator's share gave sig and thr in the comparator bench the load that
+the converter has: 36 fF of extracted core wiring on each and the routes between the cells (44 and 40 fF
+in place of 20 and 10 fF), so that the low comparator's kick divides as it does in the converter. Over the
+same 30 samples the high comparator moved only from -14.2 to 32.1 mV to -14.2 to 31.9 mV at 3 sigma (mean
+8.9 mV, sigma 7.7 mV, against 3.3 mV for the low comparator). The kick is not what sets the spread, so the
+row stays listed with three attempts. The next step is the high comparator's mismatch on the vin path,
+where its error is largest.
