@@ -18,7 +18,7 @@ stops with an error, while any of its rows misses.
 | `make offset-run` | runs/offset.toml | build/runs/offset | commit 521c22f | 27.3 CPU-minutes, 4.9 minutes on 6 cores |
 | `make offset-sources` | runs/offset.toml | build/runs/offset_sources | commit e960cc1 | a few seconds |
 | `make convert-slow` | runs/slow.toml | build/runs/slow_ss_hot, slow_ff_hot | commit 87ade81 | 38.8 CPU-minutes, 19.9 minutes on 2 cores |
-| `make crossings` | runs/crossings.toml | build/runs/crossings | commit 9e82196 | 29.7 CPU-minutes, 10.6 minutes on 3 cores |
+| `make crossings` | runs/crossings.toml | build/runs/crossings | commit 85029be | about 8 minutes on 7 cores |
 
 The block benches run on the transistor schematic (xschem leaf netlists, junction areas on every MOS,
 the estimated wire loads that each bench carries). The benches of the core (the doubler of the offset run,
@@ -105,6 +105,14 @@ nulling resistor is a triode device. Each block runs its shortest bench at every
 bank is judged through the OTA benches that it feeds. The converter runs once at ss_cold with vin at
 0.36 V for two conversions and at 1.04 V for two more (benches/convert_ends.sp). Its figure is the
 sixteen-level test's error on those two levels: the largest distance of code - x/LSB from its mean.
+
+`make crossings` was run again on commit 85029be with the drawn core, comparators and bias bank
+(signoff run with -j 7, about 8 minutes of wall time), and ended in SIGNOFF PASS. Its worst figures were
+87.6 mV of headroom (ss_cold), 69.97 dB of gain (ss_cold, slow), 67.3 deg of phase margin (ss_hot_rc_low),
+a feedback factor of 0.453 (ff_hot_low), 9.44 ns to resolve 1 mV on the drawn comparator (ss_cold),
+0.0104 % of step error (ff_hot_rc_high), a summing node within 0.515 to 1.112 V, switch resistances of
+0.713, 0.624 and 1.395 kOhm, and 0.157 LSB at the ends of the range (ss_cold). The table below holds the
+figures of the run of commit 9e82196, with the schematic comparators and bias bank.
 
 Where a bench runs in both modes, its cell gives fast mode / slow mode. A single row can be run again with
 `signoff sim runs/crossings.toml BENCH --corner CORNER --out DIR`.
