@@ -339,8 +339,9 @@ against the controller's sequence and the bias bank's start-up.
        summing node 0.43 V below vmid through the whole power-down and for 118.5 ns of the first
        conversion after en (wake bench, tt, extracted cells, first run).
      - serious
-     - The controller parks the core on vmid (rst, a_out, a_m, a_top and b_top closed) in reset, while
-       powered down and through the first conversion after either, which presents no code anyway.
+     - The controller parks the core on vmid (rst, a_top, a_fb, a_out, a_m, b_top, b_fb, b_out and b_m
+       closed) in reset, while powered down and through the first conversion after either, which
+       presents no code anyway.
      - wake_sum_forward at tt, ss_cold and ff_hot: no time more than 0.3 V below vmid, at most 41 mV in
        the first conversion after each wake-up (wake bench, extracted cells).
    * - The switch drivers' standard-Vt pMOS leaked about 2 uA a switch at ff_hot, 41.8 uA for the
@@ -349,3 +350,8 @@ against the controller's sequence and the bias bank's start-up.
      - High-Vt pMOS of the same size in the drivers of every switch cell, so the drawn core keeps its
        geometry.
      - power_down_ff_hot: 2.53 uA; power_down_tt: 0.006 uA (wake bench, extracted cells).
+   * - Three bottom plates floated through the park, leaked at 125 C, and cost slow mode's first
+       doubling after reset 0.56 %.
+     - serious
+     - The park closes a_fb, b_fb, b_out and b_m too.
+     - park_doubling, ff_hot at 1.98 and 1.62 V.

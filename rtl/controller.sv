@@ -239,9 +239,11 @@ module controller (
   // tick 6, and the comparators are strobed at tick 7, one tick after sampling. The input mux opens only at
   // tick 0 of period 0, where a calibration begins or ends.
   // In reset, powered down and through the first conversion after either, the core is parked: vout goes
-  // to vmid through a_out and a_m, the summing node to vout through rst, and both top plates to vmid. With
-  // every switch open instead, the OTA's output fell as the bias went and pulled the summing node 0.4 V
-  // below vmid, forward-biasing its junctions, and again as the bias came back.
+  // to vmid through a_out, a_m, b_out and b_m, the summing node to vout through rst, both top plates to
+  // vmid and every bottom plate to vout. With every switch open instead, the OTA's output fell as the bias
+  // went and pulled the summing node 0.4 V below vmid. A bottom plate left floating leaks toward vss at
+  // 125 C and, once switched onto vout in the first period that amplifies, pulls the summing node down too.
+  localparam logic [22:0] PARKED = 23'b0110_1100_1010_1101_0000_000;   // strobe, rst ... mux_vmid
   logic [2:0] now_tick;
   logic [2:0] now_period;
   logic       closed;
@@ -262,13 +264,11 @@ module controller (
 
   always_ff @(posedge tick_clk or negedge reset_n)
     if (!reset_n) begin
-      {rst, a_top, a_out, a_m, b_top} <= '1;
-      {strobe, a_sum, a_fb, a_in, a_p, a_n, b_sum, b_fb, b_out, b_p, b_m, b_n} <= '0;
-      {cmp_in, cmp_out, thr_q, thr_mid, mux_vin, mux_vmid} <= '0;
+      {strobe, rst, a_top, a_sum, a_fb, a_out, a_in, a_p, a_m, a_n, b_top, b_sum, b_fb, b_out, b_p, b_m, b_n,
+       cmp_in, cmp_out, thr_q, thr_mid, mux_vin, mux_vmid} <= PARKED;
     end else if (closing ? fresh : warming) begin
-      {rst, a_top, a_out, a_m, b_top} <= '1;
-      {strobe, a_sum, a_fb, a_in, a_p, a_n, b_sum, b_fb, b_out, b_p, b_m, b_n} <= '0;
-      {cmp_in, cmp_out, thr_q, thr_mid, mux_vin, mux_vmid} <= '0;
+      {strobe, rst, a_top, a_sum, a_fb, a_out, a_in, a_p, a_m, a_n, b_top, b_sum, b_fb, b_out, b_p, b_m, b_n,
+       cmp_in, cmp_out, thr_q, thr_mid, mux_vin, mux_vmid} <= PARKED;
     end else begin
       strobe  <= now_tick == 3'd7;
 

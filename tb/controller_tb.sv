@@ -199,9 +199,9 @@ module controller_tb;
     else parked_seen <= !en_seen[1];
 
   // SWITCH LINES
-  // Parked, rst, a_top, a_out, a_m and b_top hold vout, the summing node and both top plates at vmid, and
-  // every other line, the strobe and both mux selects are low.
-  localparam logic [22:0] PARKED = 23'b0110_0100_1010_0000_0000_000;
+  // Parked, rst, a_top, a_fb, a_out, a_m, b_top, b_fb, b_out and b_m hold vout, the summing node, both top
+  // plates and all four bottom plates at vmid, and every other line, the strobe and both mux selects are low.
+  localparam logic [22:0] PARKED = 23'b0110_1100_1010_1101_0000_000;
 
   logic [22:0] lines;
 

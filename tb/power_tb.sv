@@ -56,7 +56,7 @@ module power_tb;
 
   // COUNTS
   // Powered down, the outputs must hold the parked values through the dump, with the bias bank off:
-  // fast, rst, a_top, a_out, a_m and b_top high and every other output low.
+  // fast, rst, a_top, a_fb, a_out, a_m, b_top, b_fb, b_out and b_m high and every other output low.
   int          starts  = 0;
   int          codes   = 0;
   int          unknown = 0;
@@ -72,9 +72,9 @@ module power_tb;
     if (dumping) begin
       if (valid === 1'b1) codes++;
       if ($isunknown(outputs)) unknown++;
-      if (!en && ({fast, rst, a_top, a_out, a_m, b_top} !== '1
-                  || {strobe, a_sum, a_fb, a_in, a_p, a_n, b_sum, b_fb, b_out, b_p, b_m, b_n, cmp_in, cmp_out, thr_q,
-                      thr_mid, mux_vin, mux_vmid, bias_en, code, valid} !== '0)) awake++;
+      if (!en && ({fast, rst, a_top, a_fb, a_out, a_m, b_top, b_fb, b_out, b_m} !== '1
+                  || {strobe, a_sum, a_in, a_p, a_n, b_sum, b_p, b_n, cmp_in, cmp_out, thr_q, thr_mid, mux_vin,
+                      mux_vmid, bias_en, code, valid} !== '0)) awake++;
     end
     if (rst === 1'b1 && rst_was !== 1'b1) starts++;
     rst_was = rst;

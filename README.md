@@ -200,7 +200,7 @@ while the clock is low, ANDed with the clock.
 | code | raw code less the register, saturated to -128 and 127; the raw code itself after a calibration, with valid low |
 | mux_vin, mux_vmid | the input mux, vmid in a calibration conversion; both open at tick 0 of period 0 and while parked |
 | bias_en | rises with en, falls half a clock after the core is parked |
-| parked switch lines | rst, a_top, a_out, a_m and b_top closed, every other line open, in reset, powered down and through the first conversion after either |
+| parked switch lines | rst, a_top, a_fb, a_out, a_m, b_top, b_fb, b_out and b_m closed, every other line open, in reset, powered down and through the first conversion after either, so no node of the core floats |
 
 en rising while clk is high restarts the free clock at once, so the release can come up to one clock
 earlier than with a free-running synchronizer clock. The first valid code comes two conversions after en

@@ -65,8 +65,9 @@ seventeen conversions.
 
 With en low the bias bank pulls its gate lines to the rails and takes no current, the comparators are
 not strobed, and the controller stops its own clock behind a clock gate. The core is parked with vout,
-the summing node and both top plates held at vmid through the reset, output and top-plate switches, so
-no junction on the summing node is forward-biased while the OTA has no bias. The chip's bias generator
+the summing node, both top plates and all four bottom plates held at vmid through the reset, output,
+feedback, midpoint and top-plate switches, so no junction on the summing node is forward-biased while the
+OTA has no bias, and no bottom plate leaks away from vmid before the first period that amplifies. The chip's bias generator
 should stop the current into ibias while en is low. If it keeps driving it, the bank sinks the current
 to vss at a few millivolts.
 

@@ -178,7 +178,7 @@ fell to 0.44 V and pulled the summing node to 0.27 V, 0.43 V below vmid, where i
 power-down. The first conversion after en rose kept it more than 0.3 V below vmid for 118.5 ns (wake
 bench, tt, extracted cells). Holding the switches open was not enough either: with the bias enable
 delayed past the park, the OTA's output still fell to 0.38 V as the bias came back with rst closed (0.335 V
-below vmid). Now the controller parks the core with vout, the summing node and both top plates on vmid
+below vmid). The controller then parked the core with vout, the summing node and both top plates on vmid
 (rst, a_out, a_m, a_top and b_top closed) in reset, while powered down and through the whole first
 conversion after either, and the bias bank's enable falls half a clock after the park. The summing node
 stays within 41 mV of vmid at tt, ss_cold and ff_hot.
@@ -224,3 +224,14 @@ ABC synthesis, no port buffers, no clock tree (each latch gate drives its own fl
 the offset and code registers took the cells from 3,990 to 2,877 um2 and the current to 1.88 uA, while
 fast-mode power fell from 139.3 to 81.0 uW because the registers written once a conversion are clocked
 once a conversion.
+
+## Bottom plates floating through the park
+That park left c1a, c1b and c2b floating. At 125 C pair B's bottom plates leaked toward vss through the
+16 us park of slow mode, and at tick 1 of period 1 of the first conversion after it b_fb and b_out put
+them on vout while pair A amplified. The step pulled vout and, through C1A, the summing node down to
+0.45 V, where the summing-node switches' junctions conduct at 125 C, and the slow-mode OTA recovered too
+late. Pair A's first doubling after reset erred by 0.382 % at ff_hot and 0.560 % at ff, 1.62 V, 125 C
+(park_doubling bench, extracted cells, against 0.25 %). The doubler bench missed it because it starts
+from the operating point and drops its first frame, so pair B never floats for more than one period.
+The park now also closes a_fb, b_fb, b_out and b_m, so every bottom plate sits on vout at vmid, and the
+same runs give 0.054 % and 0.067 %.
