@@ -65,8 +65,8 @@ bench.
 |---|---|---|---|---|---|
 | convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | extracted | CI run |
 | convert, after one calibration | 1 LSB | 0.4925 LSB | ff_hot (0.46 to 0.4775 elsewhere) | extracted | CI run |
-| ripple, 30 mVpp at 1 MHz | 1 LSB | 1 LSB, met with no margin | every corner | extracted | CI run |
-| ripple_10mhz (stretch) | 1 LSB | 1 LSB | tt, ss_cold, ff_hot (0 at ss_hot) | extracted | CI run |
+| ripple, 30 mVpp at 1 MHz, offset register clear | 1 LSB | 1 LSB, met with no margin | every corner | extracted | CI run |
+| ripple_10mhz (stretch), offset register clear | 1 LSB | 1 LSB | tt, ss_cold, ff_hot (0 at ss_hot) | extracted | CI run |
 | doubler_gain, 8 mismatch samples, both modes (signoff/core.toml) | 0.25 % | 0.1035 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
 | ota_gain, both modes | 66 dB | 69.97 dB | ss_cold, slow mode | schematic OTA, extracted bias bank | CI run |
 | ota_phase_margin, both modes | 60 deg | 69.03 deg | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |

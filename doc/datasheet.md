@@ -86,7 +86,10 @@ raw code less the register. The calibration conversion presents no valid, and co
 value from its end until the next valid code. A request that meets a conversion that would present no
 valid (the first after reset or en, or one in which mode changes) is held pending until the next
 conversion that would. Zero input lies on the edge between codes -1 and 0, so one calibration leaves
-the mean offset within one LSB of the ideal quantizer's -0.5 LSB.
+the mean offset within one LSB of the ideal quantizer's -0.5 LSB. The ripple figures hold for codes with
+the register clear or filled on a quiet supply. A calibration made under a ripple that runs free of clk
+keeps the ripple's effect at its own phase, and a later code can then move by more than 1 LSB against a
+clean supply, so calibrate while the supply is quiet.
 
 ## Operating conditions
 
@@ -119,8 +122,8 @@ Worst figure over the four corners and both modes unless a corner is named.
 | ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.969 bits (least) | 7.5 bits (stretch) | ff_hot, fast | model | CI run |
 | ENOB with the input-referred noise estimate added | 7.912 bits (least) | | ff_hot, fast | model | CI run |
 | model against transistors, sixteen levels | 1 LSB on one code | 1 LSB | tt and ss_hot, fast | model and extracted converter | CI run |
-| code shift under 30 mVpp ripple at 1 MHz | 1 LSB | 1 LSB | every corner | extracted | CI run |
-| code shift under 30 mVpp ripple at 10 MHz | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
+| code shift under 30 mVpp ripple at 1 MHz, offset register clear | 1 LSB | 1 LSB | every corner | extracted | CI run |
+| code shift under 30 mVpp ripple at 10 MHz, offset register clear | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
 | stored residue moved by 1 MHz ripple, referred to the input | 0.40 LSB | | ff_hot | extracted | CI run |
 | doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
 | output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
@@ -214,9 +217,9 @@ one mode pin, and to correct each channel's offset digitally.
   comparators' kick returns through them, which the redundancy absorbs within 87.5 mV.
 - The residue offset differs from channel to channel (5.6 mV sigma at tt, about two codes), and each
   channel removes its own with cal. We expect the bank to raise cal on every channel once the references
-  have settled after power-up, and again after a large change of temperature. Every channel samples the
-  shared vmid through its own mux and top-plate switches, so the register holds the channel's own offset
-  including the charge that its switches inject. The register survives power-down, so a channel that
+  have settled after power-up, while the supply is quiet, and again after a large change of temperature.
+  Every channel samples the shared vmid through its own mux and top-plate switches, so the register holds
+  the channel's own offset including the charge that its switches inject. The register survives power-down, so a channel that
   sleeps between readings needs no new calibration on waking.
 - After one calibration the mean offset of each channel lies within one LSB of the ideal quantizer's
   -0.5 LSB (calibrated_offset row), so the corrected codes of the channels at one input differ by at most
