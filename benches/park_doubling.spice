@@ -60,7 +60,8 @@ xdut vin vmid vrefp vrefn vqp vqn ibias clk rst_n en mode cal
 .save v(xdut.vsample) v(xdut.vout) v(vmid) v(xdut.xcore.sum) v(xdut.ph_a_top) v(xdut.ph_b_top)
 
 .control
-tran 1n $&tstop 0 4n
+* A step cap of 10 ns gave the gain error of a 4 ns cap within 0.0001 % in 10 % less time.
+tran 1n $&tstop 0 10n
 
 * INSTANTS
 * a_top is closed through reset and the parked conversion. Its first fall after 1 us is tick 0 of the

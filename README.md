@@ -118,6 +118,7 @@ The project's own rows, kept from the design reviews:
 | wake_code, first valid code after en rises against the steady, calibrated code | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake_calibration, the same with cal held high across en rising | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake_sum_forward, time with the summing node over 0.3 V below vmid in the first conversion after en | 31.25 ns | 0 ns (at most 41 mV below) | ff_hot | extracted | CI run |
+| park_doubling, pair A's doubling gain error in the first slow-mode conversion after the park that follows reset, through the controller and the top level, d = 0, +-300 mV out | 0.25 % | 0.067 % (0.054 % at 1.98 V) | ff, 1.62 V, 125 C | extracted | signoff sim at d5e0a6a |
 | calibrated_offset, mean of code - x/LSB after one calibration, 4 mismatch samples (ideal -0.5) | -1.5 to 0.5 LSB | -0.25 to -0.0625 LSB (-2.25 to -0.0625 before) | tt | extracted | CI run |
 | controller_down_tt and controller_down_ff, controller current with en low | 0.5 and 2 uA | 0.002 and 1.884 uA | tt and ff_100C_1v95 Liberty | OpenROAD, routed controller | CI run |
 
@@ -323,6 +324,7 @@ every run on one thread, 8 cores in all. Runs that share the cores with seven ot
 | core_settle | semper_cycle | 9 | 22.3 min | 191 s |
 | reset_loop | semper_cycle | 8 | 14.6 min | 180 s |
 | wake (two power-downs and wake-ups a corner) | semper_cycle | 3 | 9.5 min | 195 s |
+| park_doubling (two 20 us slow-mode runs, one for each input side, at each of two supplies) | semper_cycle | 2 | about 15 min | about 454 s alone |
 | power | semper_cycle | 2 | 7.9 min | 409 s |
 | flow (with the power testbench and four reports) | semper_cycle | 1 | 3.1 min | 184 s |
 | ota, controller, comparator_resolve, noise, ota_swing, tgate_ron, ota_headroom | semper_cycle | 26 | 3.3 min | 51 s |

@@ -126,6 +126,7 @@ Worst figure over the four corners and both modes unless a corner is named.
 | code shift under 30 mVpp ripple at 10 MHz, offset register clear | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
 | stored residue moved by 1 MHz ripple, referred to the input | 0.40 LSB | | ff_hot | extracted | CI run |
 | doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
+| doubling gain error of pair A in the first slow-mode conversion after reset, through the controller | 0.067 % | 0.25 % | ff, 1.62 V, 125 C (0.054 % at ff_hot) | extracted | signoff sim at d5e0a6a |
 | output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
 | residue offset, 30 mismatch samples | mean 2.67 mV, sigma 5.57 mV | | tt, fast | extracted | make offset-run, commit 521c22f |
 | the same referred to the input (it repeats in every doubling, so it sums to almost its own value) | mean 0.98 LSB, 3 sigma -5.1 to 7.1 LSB | | tt, fast | extracted | make offset-run, commit 521c22f |
@@ -226,8 +227,9 @@ one mode pin, and to correct each channel's offset digitally.
   one or two codes where uncorrected they differ by the residue offset's spread. Gain mismatch between
   channels comes from C2/C1 and is below 0.1 % (doubler_gain row), under half a code at full scale, so no
   gain correction is planned.
-- A channel that powers down parks its core on vmid, which moves up to about 0.3 pC into the shared vmid
-  as vout and the top plates settle there, and its bias bank takes about 1 us to come back. In a bank, en
+- A channel that powers down parks its core on vmid. As vout and the four 1 pF bottom plates settle
+  there, up to about 1.4 pC (4 pF at Vref from vmid, by hand) moves into the shared vmid, and the
+  channel's bias bank takes about 1 us to come back. In a bank, en
   should therefore change only at a frame boundary shared by every channel, away from the other channels'
   sampling instants at tick 6.
 - Each channel's bias bank takes its own 10 uA into ibias, from one output of a master mirror, so a
