@@ -244,6 +244,7 @@ module controller (
   // went and pulled the summing node 0.4 V below vmid. A bottom plate left floating leaks toward vss at
   // 125 C and, once switched onto vout in the first period that amplifies, pulls the summing node down too.
   localparam logic [22:0] PARKED = 23'b0110_1100_1010_1101_0000_000;   // strobe, rst ... mux_vmid
+
   logic [2:0] now_tick;
   logic [2:0] now_period;
   logic       closed;

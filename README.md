@@ -61,6 +61,11 @@ both comparators and the bias bank), from the schematic, or from the model. The 
 transmission gates sit outside the drawn cells and are simulated from the schematic in every converter
 bench.
 
+"Run ef538cb" is the same command on a clean clone of commit ef538cb, after the park was extended to the
+bottom plates. It gave the figures of the CI run on every row that it measured, except those named with
+it below, and its ripple benches ran past signoff's 30-minute default time-out (see CPU), so the ripple
+figures are those of the CI run.
+
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
 | convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | extracted | CI run |
@@ -72,7 +77,7 @@ bench.
 | ota_phase_margin, both modes | 60 deg | 69.03 deg | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |
 | comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -13.7 to 29.2 mV | tt | extracted comparators | CI run |
 | comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.3 to 15.3 mV | tt | extracted comparators | CI run |
-| power_fast, transistors alone | 900 uW | 283.8 uW | tt | extracted | CI run |
+| power_fast, transistors alone | 900 uW | 284.0 uW | tt | extracted | run ef538cb |
 | power_slow, transistors alone | 150 uW | 46.5 uW | tt | extracted | CI run |
 | model_dnl, both modes | 0.5 LSB | 0.102 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
 | model_inl, both modes | 0.75 LSB | 0.086 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
@@ -81,8 +86,8 @@ bench.
 | controller_bench | 0 failures | 0 of 9,111 codes | | Icarus, controller in the model | CI run |
 | controller_reset | 0 unknown | 0 | | Icarus, controller alone | CI run |
 | flow_violations | 0 | 0 (routing DRC and antenna) | | OpenROAD, sky130hd | CI run |
-| flow_setup_slack, 5 % derate | 0 ns | 7.057 ns | ss, 1.60 V, -40 C | OpenROAD, sky130hd | CI run |
-| flow_hold_slack, 5 % derate | 0 ns | 0.193 ns | ff, 1.95 V, -40 C | OpenROAD, sky130hd | CI run |
+| flow_setup_slack, 5 % derate | 0 ns | 6.929 ns | ss, 1.60 V, -40 C | OpenROAD, sky130hd | run ef538cb |
+| flow_hold_slack, 5 % derate | 0 ns | 0.192 ns | ff, 1.95 V, -40 C | OpenROAD, sky130hd | run ef538cb |
 
 The project's own rows, kept from the design reviews:
 
@@ -104,8 +109,8 @@ The project's own rows, kept from the design reviews:
 | comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 9.49 ns | ss_cold, 1.605 V, at vqn | extracted comparator | CI run |
 | comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 29.2 mV | tt | extracted comparators | CI run |
 | comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | 15.3 mV | tt | extracted comparators | CI run |
-| controller_power_fast, report_power with the bench's activity | 120 uW | 81.0 uW | tt | OpenROAD, routed controller | CI run |
-| controller_power_slow, the same in slow mode | 40 uW | 33.2 uW | tt | OpenROAD, routed controller | CI run |
+| controller_power_fast, report_power with the bench's activity | 120 uW | 84.8 uW | tt | OpenROAD, routed controller | run ef538cb |
+| controller_power_slow, the same in slow mode | 40 uW | 33.8 uW | tt | OpenROAD, routed controller | run ef538cb |
 | noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (226 uV) | ff_hot, fast mode | schematic | CI run |
 | core_area, coupling_quiet_nodes, strap_balance (signoff/core.toml) | see "Drawn cells" | met | | extracted core | CI run |
 | comparator_resolve and comparator_area (signoff/comparator.toml) | 10 ns, 600 um2 | 9.49 ns, 288.9 um2 | ss_cold, 1.605 V | extracted comparator | CI run |
@@ -117,10 +122,10 @@ The project's own rows, kept from the design reviews:
 | power_down_tt and power_down_ff_hot, analog supply current with en low, last 1 us of 3 us | 0.5 and 8 uA | 0.0064 uA and 2.53 uA | tt, ff_hot | extracted | CI run |
 | wake_code, first valid code after en rises against the steady, calibrated code | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake_calibration, the same with cal held high across en rising | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
-| wake_sum_forward, time with the summing node over 0.3 V below vmid in the first conversion after en | 31.25 ns | 0 ns (at most 41 mV below) | ff_hot | extracted | CI run |
-| park_doubling, pair A's doubling gain error in the first slow-mode conversion after the park that follows reset, through the controller and the top level, d = 0, +-300 mV out | 0.25 % | 0.067 % (0.054 % at 1.98 V) | ff, 1.62 V, 125 C | extracted | signoff sim at d5e0a6a |
+| wake_sum_forward, time with the summing node over 0.3 V below vmid in the first conversion after en | 31.25 ns | 0 ns (at most 44 mV below) | ff_hot | extracted | run ef538cb |
+| park_doubling, pair A's doubling gain error in the first slow-mode conversion after the park that follows reset, through the controller and the top level, d = 0, +-300 mV out | 0.25 % | 0.0669 % (0.0539 % at ff_hot) | ff, 1.62 V, 125 C | extracted | run ef538cb |
 | calibrated_offset, mean of code - x/LSB after one calibration, 4 mismatch samples (ideal -0.5) | -1.5 to 0.5 LSB | -0.25 to -0.0625 LSB (-2.25 to -0.0625 before) | tt | extracted | CI run |
-| controller_down_tt and controller_down_ff, controller current with en low | 0.5 and 2 uA | 0.002 and 1.884 uA | tt and ff_100C_1v95 Liberty | OpenROAD, routed controller | CI run |
+| controller_down_tt and controller_down_ff, controller current with en low | 0.5 and 2 uA | 0.002 and 1.936 uA | tt and ff_100C_1v95 Liberty | OpenROAD, routed controller | run ef538cb |
 
 The ripple rows count whole codes. The ripple bench also prints the largest disturbance of the stored
 residue at the sampling instants, referred to the input: 0.40 LSB under 1 MHz ripple (ff_hot) and
@@ -211,18 +216,18 @@ either way.
 |---|---|---|
 | tb/controller_tb.sv | every digit pattern in every period, over-range at both ends, mode changes and resets in the middle of a conversion; cal held across the release of rst_n, across en rising and across a mode change; en falling in every period and 1 ps from a clock edge; calibrations of +28 and -29 codes with both code ends; the parked lines, the warm-up conversion, bias_en and no clock edge while powered down; and seeded random conversions in both modes with en and cal, against its own arithmetic | 0 failures in 9,111 codes |
 | tb/reset_tb.sv | every output bit while rst_n or en is held low and for three conversions after release, at eleven release offsets down to 1 ps from the edge, both modes | 0 unknown bits |
-| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, ABC synthesis, no clock tree (each gate drives its own flops), OpenSTA at each Liberty corner alone, then report_power on the routed design with a VCD of the routed netlist in each mode and powered down (tb/power_tb.sv, 200 fast and 50 slow conversions with seeded random decisions) | 0 violations, setup slack 7.057 ns (ss, -40 C), hold slack 0.193 ns (ff, -40 C), 2,877 um2 of cells; 81.0 uW in fast mode and 33.2 uW in slow mode at tt; 0.002 uA (tt) and 1.884 uA (ff_100C_1v95) powered down |
+| flow/run.py | the stock OpenROAD flow on sky130hd at 32 MHz with a 5 % derate, ABC synthesis, no clock tree (each gate drives its own flops), OpenSTA at each Liberty corner alone, then report_power on the routed design with a VCD of the routed netlist in each mode and powered down (tb/power_tb.sv, 200 fast and 50 slow conversions with seeded random decisions) | 0 violations, setup slack 6.929 ns (ss, -40 C), hold slack 0.192 ns (ff, -40 C), 2,933 um2 of cells; 84.8 uW in fast mode and 33.8 uW in slow mode at tt; 0.002 uA (tt) and 1.936 uA (ff_100C_1v95) powered down |
 
-| Controller power, CI run | Clock | Flops | Logic | Total |
+| Controller power, run ef538cb | Clock | Flops | Logic | Total |
 |---|---|---|---|---|
-| fast mode, tt | 22.9 uW | 48.6 uW | 9.5 uW | 81.0 uW |
-| slow mode, tt | 14.1 uW | 16.4 uW | 2.7 uW | 33.2 uW |
+| fast mode, tt | 23.5 uW | 51.6 uW | 9.8 uW | 84.8 uW |
+| slow mode, tt | 14.3 uW | 16.7 uW | 2.8 uW | 33.8 uW |
 | powered down, tt_025C_1v80 | | | | 0.004 uW (0.002 uA) |
-| powered down, ff_100C_1v95 | | | | 3.67 uW (1.884 uA) |
+| powered down, ff_100C_1v95 | | | | 3.78 uW (1.936 uA) |
 
 Powered down, the controller's current is leakage, nearly all of it at ff_100C_1v95. Dropping the port
 buffers and the clock tree and taking ABC's netlist cut the cells from 3,990 to 2,877 um2 and the
-leakage from 2.63 to 1.88 uA there. The parasitics come from the flow's one nominal extraction at every
+leakage from 2.63 to 1.88 uA there. Parking every bottom plate brought them to 2,933 um2 and 1.94 uA. The parasitics come from the flow's one nominal extraction at every
 corner.
 
 ## Faults
@@ -309,34 +314,39 @@ the sampling instant, so the kick is gone by tick 6. doc/corners.md holds every 
 ## CPU
 
 Each converter run is its own ngspice process on one thread, because one process runs one d_cosim Icarus
-controller. Figures are from the CI run, taken as the time from each run's start to its log's last write,
-every run on one thread, 8 cores in all. Runs that share the cores with seven others take longer than alone
-(a 34 us converter run took 296 s alone and up to 397 s here).
+controller. Each figure is the time from a run's start to its log's last write, every run on one thread,
+8 cores in all. The CI run (commit 8ff8fa5) and run ef538cb were made on machines of one kind, but in run
+ef538cb a run that shared the cores with seven others took 2.5 to 3 times as long as alone: one extracted
+doubler run took 102 s alone there (tt, fast mode, extraction included) and 173 s on average in the run.
 
-| Bench | Configuration | Runs | CPU | Longest run |
-|---|---|---|---|---|
-| doubler | core | 64 | 58.9 min | 79 s |
-| model (block runs, the extracted converter in fast mode, the model) | semper_cycle | 8 | 56.5 min | 669 s |
-| comparator (30 samples at tt, extracted comparators) | semper_cycle | 30 | 55.7 min | 126 s |
-| ripple_10mhz (a clean and a rippled process a corner) | semper_cycle | 4 | 52.8 min | 881 s |
-| convert (four corners and four mismatch samples at tt, each with a calibration conversion) | semper_cycle | 8 | 47.0 min | 397 s |
-| ripple | semper_cycle | 4 | 46.0 min | 740 s |
-| core_settle | semper_cycle | 9 | 22.3 min | 191 s |
-| reset_loop | semper_cycle | 8 | 14.6 min | 180 s |
-| wake (two power-downs and wake-ups a corner) | semper_cycle | 3 | 9.5 min | 195 s |
-| park_doubling (two 20 us slow-mode runs, one for each input side, at each of two supplies) | semper_cycle | 2 | about 15 min | about 454 s alone |
-| power | semper_cycle | 2 | 7.9 min | 409 s |
-| flow (with the power testbench and four reports) | semper_cycle | 1 | 3.1 min | 184 s |
-| ota, controller, comparator_resolve, noise, ota_swing, tgate_ron, ota_headroom | semper_cycle | 26 | 3.3 min | 51 s |
-| comparator_resolve | comparator | 1 | 0.7 min | 40 s |
-| bias_ratio (30 samples and the powered-down bank at four corners) | bias_bank | 34 | 0.3 min | 1 s |
-| DRC, LVS and extraction of three cells and the five faults | all | | about 3 min | |
+| Bench | Configuration | Runs | CPU, CI run | Longest, CI run | CPU, run ef538cb | Longest, run ef538cb |
+|---|---|---|---|---|---|---|
+| doubler | core | 64 | 58.9 min | 79 s | 184.6 min | 240 s |
+| model (block runs, the extracted converter in fast mode, the model) | semper_cycle | 8 | 56.5 min | 669 s | 142.1 min | 1,744 s |
+| comparator (30 samples at tt, extracted comparators) | semper_cycle | 30 | 55.7 min | 126 s | 175.3 min | 469 s |
+| ripple_10mhz (a clean and a rippled process a corner) | semper_cycle | 4 | 52.8 min | 881 s | cut at 30 min a run | |
+| convert (four corners and four mismatch samples at tt, each with a calibration conversion) | semper_cycle | 8 | 47.0 min | 397 s | 139.0 min | 1,113 s |
+| ripple | semper_cycle | 4 | 46.0 min | 740 s | three of four cut at 30 min | |
+| core_settle | semper_cycle | 9 | 22.3 min | 191 s | 58.4 min | 460 s |
+| reset_loop | semper_cycle | 8 | 14.6 min | 180 s | 31.3 min | 354 s |
+| wake (two power-downs and wake-ups a corner) | semper_cycle | 3 | 9.5 min | 195 s | 26.4 min | 575 s |
+| park_doubling (two 20 us slow-mode runs, one for each input side, at each of two supplies) | semper_cycle | 2 | | | 18.1 min | 577 s |
+| power | semper_cycle | 2 | 7.9 min | 409 s | 19.8 min | 977 s |
+| flow (with the power testbench and four reports) | semper_cycle | 1 | 3.1 min | 184 s | 6.8 min | 406 s |
+| ota, controller, comparator_resolve, noise, ota_swing, tgate_ron, ota_headroom | semper_cycle | 26 | 3.3 min | 51 s | 9.7 min | 125 s |
+| comparator_resolve | comparator | 1 | 0.7 min | 40 s | 1.1 min | 63 s |
+| bias_ratio (30 samples and the powered-down bank at four corners) | bias_bank | 34 | 0.3 min | 1 s | 0.3 min | 1 s |
+| DRC, LVS and extraction of three cells and the five faults | all | | about 3 min | | about 3 min | |
 
-The CI run (commit 8ff8fa5) took 51.8 minutes of wall time and 382 CPU-minutes (`/usr/bin/time` over `bash
-.ci/run`) on 8 cores and ended in SIGNOFF PASS for every configuration. That is over the specification's
-30 minutes, as the runs before it were (40.4 minutes at commit a3a8564). The new wake bench costs about
-10 CPU-minutes, and the calibration conversion adds 2 us to each 34 us convert run. Bringing CI within
-30 minutes is the next piece of work.
+The CI run took 51.8 minutes of wall time and 382 CPU-minutes (`/usr/bin/time` over `bash .ci/run`) and
+ended in SIGNOFF PASS for every configuration. Run ef538cb took 138.6 minutes and 951 CPU-minutes and
+ended in SIGNOFF PASS for bias_bank, comparator and core, and in SIGNOFF FAIL for semper_cycle, whose
+only failure was the ripple bench: at ss_cold, ss_hot and ff_hot its two converter processes (about 16
+minutes each) ran past signoff's default time-out of 30 minutes, as did the stretch bench ripple_10mhz at
+every corner. Every other row of semper_cycle was met, and its faults were caught (4 of 4). The five
+benches that run whole converters (convert, power, ripple, ripple_10mhz, model) now have a time-out of
+60 minutes. Both runs are over the specification's 30 minutes. The runs' order puts the longest own rows
+(park_doubling, convert_mismatch and the wake rows) ahead of the short ones.
 
 ## Open items
 

@@ -11,7 +11,10 @@ fills a digital offset register, and a power-down pin stops the channel's supply
 Every figure below names the run that made it and whether it comes from the drawn cells, extracted (the
 OTA, capacitor array and switches of the core, both comparators and the bias bank), from the schematic,
 or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of commit 8ff8fa5, which runs
-`signoff run` on signoff/semper_cycle.toml and on the configurations of the three drawn cells.
+`signoff run` on signoff/semper_cycle.toml and on the configurations of the three drawn cells. "Run
+ef538cb" is the same command on commit ef538cb, whose park also holds the bottom plates. It gave the CI
+run's figures on every row that it measured, except those that name it, and its ripple benches ran past
+the time-out, so the ripple figures are the CI run's.
 
 ## Block diagram
 
@@ -126,7 +129,7 @@ Worst figure over the four corners and both modes unless a corner is named.
 | code shift under 30 mVpp ripple at 10 MHz, offset register clear | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
 | stored residue moved by 1 MHz ripple, referred to the input | 0.40 LSB | | ff_hot | extracted | CI run |
 | doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
-| doubling gain error of pair A in the first slow-mode conversion after reset, through the controller | 0.067 % | 0.25 % | ff, 1.62 V, 125 C (0.054 % at ff_hot) | extracted | signoff sim at d5e0a6a |
+| doubling gain error of pair A in the first slow-mode conversion after reset, through the controller | 0.067 % | 0.25 % | ff, 1.62 V, 125 C (0.054 % at ff_hot) | extracted | run ef538cb |
 | output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
 | residue offset, 30 mismatch samples | mean 2.67 mV, sigma 5.57 mV | | tt, fast | extracted | make offset-run, commit 521c22f |
 | the same referred to the input (it repeats in every doubling, so it sums to almost its own value) | mean 0.98 LSB, 3 sigma -5.1 to 7.1 LSB | | tt, fast | extracted | make offset-run, commit 521c22f |
@@ -137,7 +140,7 @@ Worst figure over the four corners and both modes unless a corner is named.
 | first valid code after en rises, against the steady calibrated code | 0 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | the same with cal held high across en rising | 0 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake-up, en rising to the first valid code | 4.06 us (two conversions) | | fast mode, every corner | extracted | CI run |
-| summing node below vmid in the first conversion after en | at most 41 mV, never past 0.3 V | 0.3 V for a tick | ff_hot | extracted | CI run |
+| summing node below vmid in the first conversion after en | at most 44 mV, never past 0.3 V | 0.3 V for a tick | ff_hot | extracted | run ef538cb |
 | OTA DC gain in the amplify state | 69.97 dB | 66 dB | ss_cold, slow | schematic OTA, extracted bias bank | CI run |
 | OTA phase margin in the amplify state | 69.03 deg | 60 deg | ff_hot, fast | schematic OTA, extracted bias bank | CI run |
 | feedback factor with the whole load on the summing node | 0.453 | 0.37 | ff_hot, fast | schematic | CI run |
@@ -159,21 +162,21 @@ combinations of signs. The thresholds keep 34.0 mV of the 87.5 mV redundancy.
 
 | Mode | Transistors at tt | Controller at tt | Channel | Limit | ENOB (model, tt) | Energy per conversion step |
 |---|---|---|---|---|---|---|
-| fast, 500 kS/s | 283.8 uW | 81.0 uW | 364.8 uW | 900 uW | 7.976 bits | 2.90 pJ |
-| slow, 62.5 kS/s | 46.5 uW | 33.2 uW | 79.7 uW | 150 uW | 7.973 bits | 5.08 pJ |
+| fast, 500 kS/s | 284.0 uW | 84.8 uW | 368.7 uW | 900 uW | 7.976 bits | 2.93 pJ |
+| slow, 62.5 kS/s | 46.5 uW | 33.8 uW | 80.3 uW | 150 uW | 7.973 bits | 5.12 pJ |
 
 | Powered down, en low, ibias stopped | Analog | Controller | Channel | Limit |
 |---|---|---|---|---|
 | tt | 0.006 uA | 0.002 uA | 0.008 uA | 1 uA |
-| ff_hot (controller at ff_100C_1v95) | 2.53 uA | 1.88 uA | 4.41 uA | 10 uA |
+| ff_hot (controller at ff_100C_1v95) | 2.53 uA | 1.94 uA | 4.47 uA | 10 uA |
 
 The transistor figure comes from the whole converter on the drawn cells, extracted, after reset, over two
-valid conversions at tt (power bench, CI run). The powered-down analog figure is the supply current over
+valid conversions at tt (power bench, run ef538cb). The powered-down analog figure is the supply current over
 the last microsecond of 3 us with en low (wake bench, CI run), with the bench's 10 uA into ibias stopped
 while en is low, as the chip's bias generator is expected to do. The controller runs in ngspice through
 d_cosim and draws nothing there, so its figure comes from OpenSTA's report_power on the routed controller
 with the parasitics of the flow and the switching activity of a VCD of the routed netlist converting in
-that mode or powered down (flow bench, CI run). Benches share no results, so the channel's figure is the
+that mode or powered down (flow bench, run ef538cb). Benches share no results, so the channel's figure is the
 sum of the two. The energy per conversion step is the Walden figure, P / (2^ENOB fs), with the
 controller included.
 
@@ -184,8 +187,8 @@ controller included.
 | core (OTA, capacitor array, switches) | 14,876 um2 (96.9 x 153.6 um) | drawn, CELL.area_um2 of the LVS check, CI run |
 | two comparators | 577.8 um2 (2 x 288.9 um2, 11.4 x 25.3 um each) | drawn, CI run |
 | bias bank | 967.9 um2 | drawn, CI run |
-| controller | 2,877 um2 of standard cells, about 4,100 um2 placed at 70 % utilisation | cell area from the OpenROAD flow on sky130hd, CI run; the placed figure is an estimate |
-| total | about 20,500 um2 | sum of the above without the routes between the cells, against a budget of 25,000 um2 |
+| controller | 2,933 um2 of standard cells, about 4,200 um2 placed at 70 % utilisation | cell area from the OpenROAD flow on sky130hd, run ef538cb; the placed figure is an estimate |
+| total | about 20,600 um2 | sum of the above without the routes between the cells, against a budget of 25,000 um2 |
 
 | Core | Comparator | Bias bank |
 |---|---|---|
