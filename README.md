@@ -345,7 +345,9 @@ only failure was the ripple bench: at ss_cold, ss_hot and ff_hot its two convert
 minutes each) ran past signoff's default time-out of 30 minutes, as did the stretch bench ripple_10mhz at
 every corner. Every other row of semper_cycle was met, and its faults were caught (4 of 4). The five
 benches that run whole converters (convert, power, ripple, ripple_10mhz, model) now have a time-out of
-60 minutes. Both runs are over the specification's 30 minutes. The runs' order puts the longest own rows
+60 minutes. `signoff sim` of the ripple bench at ss_cold, ss_hot and ff_hot on commit 77284fc, three
+corners at once, then met the row at each (1 LSB, residue disturbance 0.29, 0.36 and 0.40 LSB) in 22 to
+23 minutes a corner. Both runs are over the specification's 30 minutes. The runs' order puts the longest own rows
 (park_doubling, convert_mismatch and the wake rows) ahead of the short ones.
 
 ## Open items
