@@ -7,6 +7,8 @@ core settling, stored sample and summing-node range in fast mode
 
 * The default reltol of 1e-3 hides errors of a few tenths of a millivolt.
 .option reltol=1e-5
+* Device bypass (signoff's options) moved the step error at ss_hot from 0.0165 to 0.0222 %.
+.options bypass=0
 
 .include ../spice/core.spice
 

@@ -9,6 +9,8 @@ core doubling gain, pair A from vin and pair B from pair A
 
 * The default reltol of 1e-3 bends the fit by several tenths of a millivolt.
 .option reltol=1e-5
+* No device bypass (signoff's options), which moved the fitted gain by 0.001 % and undoes the tight reltol.
+.options bypass=0
 
 .include ../spice/core.spice
 * The bias bank and comparators around the core. Where a configuration lists them as cells, its own

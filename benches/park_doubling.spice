@@ -9,6 +9,8 @@
 * The default reltol of 1e-3 bends a doubling by several tenths of a millivolt. 1e-4 gave the gain
 * error of 1e-5 within 0.001 % at ff_hot and 1.62 V, in 17 % less time.
 .option reltol=1e-4
+* No device bypass (signoff's options), which moved this gain error by 0.008 % and undoes the tight reltol.
+.options bypass=0
 
 * SUPPLY
 vdd_src vdd_s 0 {vdd}

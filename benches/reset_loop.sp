@@ -7,6 +7,10 @@ OTA in unity feedback through the reset switch, period 0
 
 * The default reltol of 1e-3 hides errors of a few tens of microvolts.
 .option reltol=1e-5
+* Under signoff's options (KLU and device bypass) these microvolt errors grew up to threefold, and at
+* three of eight points the loop-gain runs found an operating point, after gmin stepping, with no 0 dB
+* crossing. The bench keeps ngspice's sparse solver and full device evaluation.
+.options sparse bypass=0
 
 * PERIOD 0 STATE
 * rst closed, pair A sampling vin with its top plates on vmid, pair B idle,

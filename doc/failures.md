@@ -235,3 +235,12 @@ late. Pair A's first doubling after reset erred by 0.382 % at ff_hot and 0.560 %
 from the operating point and drops its first frame, so pair B never floats for more than one period.
 The park now also closes a_fb, b_fb, b_out and b_m, so every bottom plate sits on vout at vmid, and the
 same runs give 0.054 % and 0.067 %.
+
+## Sign-off past two hours on a slower machine
+On an 8-core machine of about a third of the speed the clean-clone run of `bash .ci/run` took 138.6
+minutes and 951 CPU-minutes (ef538cb), and the ripple benches ran past their time-out. One converter run
+took 11 to 12 minutes alone there and 1.45 to 1.7 times as long with eight at once. ngspice's sparse
+solver and full device evaluation at every iteration were the cost: the matrix load took 71 % of a
+converter run. KLU and device bypass (`[spice] options` in signoff/core.toml and signoff/semper_cycle.toml)
+cut a converter run by about a third and a doubler run by 30 %; the settling bench lost three runs that
+repeated its fast-mode runs. The figures this changed are in the README, with the run that made them.
