@@ -66,22 +66,28 @@ bottom plates. It gave the figures of the CI run on every row that it measured, 
 it below, and its ripple benches ran past signoff's 30-minute default time-out (see CPU), so the ripple
 figures are those of the CI run.
 
+"Run 59545c5" is the same command on a clean clone of commit 59545c5, after the simulator's options
+changed (KLU, and device bypass in the benches that keep ngspice's default reltol; see CPU). It ended in
+SIGNOFF PASS for every configuration in 100.9 minutes. Its figures are those of the CI run or run ef538cb
+to the digits printed, except on the rows that name it, where they moved by the simulator's noise or,
+for the ripple rows, were measured in full for the first time since the park changed.
+
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
 | convert_tt, sixteen levels in fast mode | 1 LSB | 0.4775 LSB | tt | extracted | CI run |
-| convert, after one calibration | 1 LSB | 0.4925 LSB | ff_hot (0.46 to 0.4775 elsewhere) | extracted | CI run |
-| ripple, 30 mVpp at 1 MHz, offset register clear | 1 LSB | 1 LSB, met with no margin | every corner | extracted | CI run |
-| ripple_10mhz (stretch), offset register clear | 1 LSB | 1 LSB | tt, ss_cold, ff_hot (0 at ss_hot) | extracted | CI run |
-| doubler_gain, 8 mismatch samples, both modes (signoff/core.toml) | 0.25 % | 0.1035 % | ss_cold, slow mode, sample 2 | extracted core | CI run |
+| convert, after one calibration | 1 LSB | 0.51 LSB | ff_hot (0.46 to 0.4775 elsewhere) | extracted | run 59545c5 |
+| ripple, 30 mVpp at 1 MHz, offset register clear | 1 LSB | 1 LSB, met with no margin | every corner | extracted | run 59545c5 |
+| ripple_10mhz (stretch), offset register clear | 1 LSB | 1 LSB | every corner | extracted | run 59545c5 |
+| doubler_gain, 8 mismatch samples, both modes (signoff/core.toml) | 0.25 % | 0.111 % | ss_cold, slow mode, sample 2 | extracted core | run 59545c5 |
 | ota_gain, both modes | 66 dB | 69.97 dB | ss_cold, slow mode | schematic OTA, extracted bias bank | CI run |
 | ota_phase_margin, both modes | 60 deg | 69.03 deg | ff_hot, fast mode | schematic OTA, extracted bias bank | CI run |
-| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -13.7 to 29.2 mV | tt | extracted comparators | CI run |
-| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.3 to 15.3 mV | tt | extracted comparators | CI run |
-| power_fast, transistors alone | 900 uW | 284.0 uW | tt | extracted | run ef538cb |
-| power_slow, transistors alone | 150 uW | 46.5 uW | tt | extracted | CI run |
+| comparator_high, 30 samples, mean +- 3 sigma | +-60 mV | -12.6 to 28.7 mV | tt | extracted comparators | run 59545c5 |
+| comparator_low, 30 samples, mean +- 3 sigma | +-60 mV | -11.1 to 15.2 mV | tt | extracted comparators | run 59545c5 |
+| power_fast, transistors alone | 900 uW | 284.1 uW | tt | extracted | run 59545c5 |
+| power_slow, transistors alone | 150 uW | 46.6 uW | tt | extracted | run 59545c5 |
 | model_dnl, both modes | 0.5 LSB | 0.102 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
-| model_inl, both modes | 0.75 LSB | 0.086 LSB | ss_cold, slow mode | model, parameters from the drawn cells | CI run |
-| model_agreement, fast mode | 1 LSB | 1 LSB on one code | tt and ss_hot (0 at ss_cold and ff_hot) | model against the extracted converter | CI run |
+| model_inl, both modes | 0.75 LSB | 0.089 LSB | ss_cold, slow mode | model, parameters from the drawn cells | run 59545c5 |
+| model_agreement, fast mode | 1 LSB | 1 LSB on one code | ss_hot and ff_hot (0 at tt and ss_cold) | model against the extracted converter | run 59545c5 |
 | model_enob (stretch), both modes | 7.5 bits | 7.969 bits | ff_hot, fast mode | model | CI run |
 | controller_bench | 0 failures | 0 of 9,111 codes | | Icarus, controller in the model | CI run |
 | controller_reset | 0 unknown | 0 | | Icarus, controller alone | CI run |
@@ -93,9 +99,9 @@ The project's own rows, kept from the design reviews:
 
 | Row | Limit | Worst figure | Where | From | Run |
 |---|---|---|---|---|---|
-| convert_mismatch, sixteen levels after one calibration, 4 mismatch samples | 1 LSB | 0.51 LSB | tt, sample 3 | extracted | CI run |
+| convert_mismatch, sixteen levels after one calibration, 4 mismatch samples | 1 LSB | 0.52 LSB | tt, sample 4 | extracted | run 59545c5 |
 | core_step_settling, tick 6 against 8 ticks later, both modes | 0.02 % | 0.0164 % | ss_hot, fast mode | extracted | CI run |
-| sum_low and sum_high, summing node | 0.17 to 1.52 V | 0.521 to 1.134 V | ss_hot, ff_hot | extracted | CI run |
+| sum_low and sum_high, summing node, both modes | 0.17 to 1.52 V | 0.505 to 1.227 V | ss_hot and ff_hot, slow mode | extracted | run 59545c5 |
 | feedback_factor, whole load on sum, both modes | 0.37 | 0.453 | ff_hot, fast mode | schematic | CI run |
 | reset_loop_margin, unity feedback through rst, both modes | 45 deg | 80.5 deg | ss_cold, fast mode | schematic | CI run |
 | reset_loop_settling, error at tick 6 after a 0.35 V step | 0.01 % | 0.0006 % | ss_hot, fast mode | schematic | CI run |
@@ -106,9 +112,9 @@ The project's own rows, kept from the design reviews:
 | nswitch_ron_cold, within 20 mV of vmid | 1 kOhm | 0.532 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tswitch_ron_cold, within 20 mV of vmid | 2 kOhm | 1.241 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | tgate_ron_typical | 1 kOhm | 0.205 kOhm | tt | schematic | CI run |
-| comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 9.49 ns | ss_cold, 1.605 V, at vqn | extracted comparator | CI run |
-| comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 29.2 mV | tt | extracted comparators | CI run |
-| comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | 15.3 mV | tt | extracted comparators | CI run |
+| comparator_resolve, 1 mV at vqn, vqp and vmid | 10 ns | 9.51 ns | ss_cold, 1.605 V, at vqn | extracted comparator | run 59545c5 |
+| comparator_budget_high, 30 samples, mean +- 3 sigma | +-30 mV | 28.7 mV | tt | extracted comparators | run 59545c5 |
+| comparator_budget_low, 30 samples, mean +- 3 sigma | +-30 mV | 15.2 mV | tt | extracted comparators | run 59545c5 |
 | controller_power_fast, report_power with the bench's activity | 120 uW | 84.8 uW | tt | OpenROAD, routed controller | run ef538cb |
 | controller_power_slow, the same in slow mode | 40 uW | 33.8 uW | tt | OpenROAD, routed controller | run ef538cb |
 | noise_input, estimate from .noise and kT/C, both modes | 0.3 LSB rms | 0.083 LSB rms (226 uV) | ff_hot, fast mode | schematic | CI run |
@@ -119,20 +125,20 @@ The project's own rows, kept from the design reviews:
 | bias bank powered down with 10 uA still driven: ibias node, vdd - vbp, vbn (signoff/bias_bank.toml) | 100, 10, 10 mV | 6.4 mV, 7.5 uV, 10.3 uV | ss_hot, ss_hot, ff_hot | extracted bias bank | CI run |
 | bias bank's own supply current powered down (signoff/bias_bank.toml) | 100 nA | 24.7 nA | ff_hot | extracted bias bank | CI run |
 | mux_ron_cold, input mux, vin side over 0.35 to 1.05 V, vmid side near vmid | 1 kOhm | 0.782 kOhm | ss_cold, 1.605 V | schematic | CI run |
-| power_down_tt and power_down_ff_hot, analog supply current with en low, last 1 us of 3 us | 0.5 and 8 uA | 0.0064 uA and 2.53 uA | tt, ff_hot | extracted | CI run |
+| power_down_tt and power_down_ff_hot, analog supply current with en low, last 1 us of 3 us | 0.5 and 8 uA | 0.0068 uA and 2.53 uA | tt, ff_hot | extracted | run 59545c5 |
 | wake_code, first valid code after en rises against the steady, calibrated code | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake_calibration, the same with cal held high across en rising | 1 LSB | 0 LSB | tt, ss_cold, ff_hot | extracted | CI run |
 | wake_sum_forward, time with the summing node over 0.3 V below vmid in the first conversion after en | 31.25 ns | 0 ns (at most 44 mV below) | ff_hot | extracted | run ef538cb |
 | park_doubling, pair A's doubling gain error in the first slow-mode conversion after the park that follows reset, through the controller and the top level, d = 0, +-300 mV out | 0.25 % | 0.0669 % (0.0539 % at ff_hot) | ff, 1.62 V, 125 C | extracted | run ef538cb |
-| calibrated_offset, mean of code - x/LSB after one calibration, 4 mismatch samples (ideal -0.5) | -1.5 to 0.5 LSB | -0.25 to -0.0625 LSB (-2.25 to -0.0625 before) | tt | extracted | CI run |
+| calibrated_offset, mean of code - x/LSB after one calibration, 4 mismatch samples (ideal -0.5) | -1.5 to 0.5 LSB | -0.3125 to 0 LSB | tt | extracted | run 59545c5 |
 | controller_down_tt and controller_down_ff, controller current with en low | 0.5 and 2 uA | 0.002 and 1.936 uA | tt and ff_100C_1v95 Liberty | OpenROAD, routed controller | run ef538cb |
 
 The ripple rows count whole codes. The ripple bench also prints the largest disturbance of the stored
-residue at the sampling instants, referred to the input: 0.40 LSB under 1 MHz ripple (ff_hot) and
-0.36 LSB under 10 MHz ripple (ff_hot), drawn cells, extracted, CI run. Up to the commit before the
+residue at the sampling instants, referred to the input: 0.43 LSB under 1 MHz ripple (ss_hot) and
+0.36 LSB under 10 MHz ripple (ff_hot), drawn cells, extracted, run 59545c5. Up to the commit before the
 converter deck was built in one place (benches/converter_deck.py), the ripple bench included the
 schematic core after signoff's netlist, so its figures of earlier runs (0.31 and 0.21 LSB) came from the
-schematic core. One code still moves at three corners, because its level sits near a code edge.
+schematic core. One code still moves at every corner, because its level sits near a code edge.
 
 The RSD redundancy is shown by `make technique` on the extracted core at tt, in a run before the
 comparators and bias bank were drawn: with vqp and vqn both moved by -50 mV the sixteen codes are those of the
@@ -315,40 +321,41 @@ the sampling instant, so the kick is gone by tick 6. doc/corners.md holds every 
 
 Each converter run is its own ngspice process on one thread, because one process runs one d_cosim Icarus
 controller. Each figure is the time from a run's start to its log's last write, every run on one thread,
-8 cores in all. The CI run (commit 8ff8fa5) and run ef538cb were made on machines of one kind, but in run
-ef538cb a run that shared the cores with seven others took 2.5 to 3 times as long as alone: one extracted
-doubler run took 102 s alone there (tt, fast mode, extraction included) and 173 s on average in the run.
+8 cores in all. The CI run (commit 8ff8fa5) was made on a faster machine of the same kind. Run 59545c5
+was made on one where a converter run took 11 to 12 minutes alone and 1.45 to 1.7 times as long with
+eight at once; there run ef538cb, before the simulator options below, took 138.6 minutes and 951
+CPU-minutes, and its ripple benches ran past their time-out.
 
-| Bench | Configuration | Runs | CPU, CI run | Longest, CI run | CPU, run ef538cb | Longest, run ef538cb |
+Signoff's `[spice] options` give ngspice KLU in place of its sparse solver (signoff/core.toml,
+signoff/semper_cycle.toml) and, in the converter configuration, device bypass. The benches that tighten
+reltol (doubler, core_settle, reset_loop, park_doubling) turn bypass off in their decks, because it moved
+their errors (core_step_settling 0.0222 % against 0.0165 % at ss_hot), and the noise and reset-loop
+benches keep the sparse solver. The settling bench's rows sum_low and sum_high are judged in both modes,
+so its three runs with no mode, which repeated the fast-mode runs, are gone.
+
+| Bench | Configuration | Runs | CPU, CI run | Longest, CI run | CPU, run 59545c5 | Longest, run 59545c5 |
 |---|---|---|---|---|---|---|
-| doubler | core | 64 | 58.9 min | 79 s | 184.6 min | 240 s |
-| model (block runs, the extracted converter in fast mode, the model) | semper_cycle | 8 | 56.5 min | 669 s | 142.1 min | 1,744 s |
-| comparator (30 samples at tt, extracted comparators) | semper_cycle | 30 | 55.7 min | 126 s | 175.3 min | 469 s |
-| ripple_10mhz (a clean and a rippled process a corner) | semper_cycle | 4 | 52.8 min | 881 s | cut at 30 min a run | |
-| convert (four corners and four mismatch samples at tt, each with a calibration conversion) | semper_cycle | 8 | 47.0 min | 397 s | 139.0 min | 1,113 s |
-| ripple | semper_cycle | 4 | 46.0 min | 740 s | three of four cut at 30 min | |
-| core_settle | semper_cycle | 9 | 22.3 min | 191 s | 58.4 min | 460 s |
-| reset_loop | semper_cycle | 8 | 14.6 min | 180 s | 31.3 min | 354 s |
-| wake (two power-downs and wake-ups a corner) | semper_cycle | 3 | 9.5 min | 195 s | 26.4 min | 575 s |
-| park_doubling (two 20 us slow-mode runs, one for each input side, at each of two supplies) | semper_cycle | 2 | | | 18.1 min | 577 s |
-| power | semper_cycle | 2 | 7.9 min | 409 s | 19.8 min | 977 s |
-| flow (with the power testbench and four reports) | semper_cycle | 1 | 3.1 min | 184 s | 6.8 min | 406 s |
-| ota, controller, comparator_resolve, noise, ota_swing, tgate_ron, ota_headroom | semper_cycle | 26 | 3.3 min | 51 s | 9.7 min | 125 s |
-| comparator_resolve | comparator | 1 | 0.7 min | 40 s | 1.1 min | 63 s |
-| bias_ratio (30 samples and the powered-down bank at four corners) | bias_bank | 34 | 0.3 min | 1 s | 0.3 min | 1 s |
+| model (block runs, the extracted converter in fast mode, the model) | semper_cycle | 8 | 56.5 min | 669 s | 170.9 min | 2,037 s |
+| doubler | core | 64 | 58.9 min | 79 s | 135.8 min | 164 s |
+| comparator (30 samples at tt, extracted comparators) | semper_cycle | 30 | 55.7 min | 126 s | 118.0 min | 327 s |
+| convert (four corners and four mismatch samples at tt, each with a calibration conversion) | semper_cycle | 8 | 47.0 min | 397 s | 80.9 min | 655 s |
+| ripple (a clean and a rippled process a corner) | semper_cycle | 4 | 46.0 min | 740 s | 77.2 min | 1,201 s |
+| ripple_10mhz (the same) | semper_cycle | 4 | 52.8 min | 881 s | 73.6 min | 1,159 s |
+| reset_loop | semper_cycle | 8 | 14.6 min | 180 s | 26.3 min | 281 s |
+| core_settle | semper_cycle | 9, now 6 | 22.3 min | 191 s | 25.1 min | 294 s |
+| wake (two power-downs and wake-ups a corner) | semper_cycle | 3 | 9.5 min | 195 s | 14.5 min | 317 s |
+| power | semper_cycle | 2 | 7.9 min | 409 s | 13.0 min | 632 s |
+| park_doubling (two 20 us slow-mode runs, one for each input side, at each of two supplies) | semper_cycle | 2 | | | 11.9 min | 374 s |
+| flow (with the power testbench and four reports) | semper_cycle | 1 | 3.1 min | 184 s | 6.2 min | 371 s |
+| ota, controller, comparator_resolve, noise, ota_swing, tgate_ron, ota_headroom | semper_cycle | 26 | 3.3 min | 51 s | 6.5 min | 88 s |
+| comparator_resolve | comparator | 1 | 0.7 min | 40 s | 1.1 min | 68 s |
+| bias_ratio (30 samples and the powered-down bank at four corners) | bias_bank | 34 | 0.3 min | 1 s | 0.6 min | 2 s |
 | DRC, LVS and extraction of three cells and the five faults | all | | about 3 min | | about 3 min | |
 
-The CI run took 51.8 minutes of wall time and 382 CPU-minutes (`/usr/bin/time` over `bash .ci/run`) and
-ended in SIGNOFF PASS for every configuration. Run ef538cb took 138.6 minutes and 951 CPU-minutes and
-ended in SIGNOFF PASS for bias_bank, comparator and core, and in SIGNOFF FAIL for semper_cycle, whose
-only failure was the ripple bench: at ss_cold, ss_hot and ff_hot its two converter processes (about 16
-minutes each) ran past signoff's default time-out of 30 minutes, as did the stretch bench ripple_10mhz at
-every corner. Every other row of semper_cycle was met, and its faults were caught (4 of 4). The five
-benches that run whole converters (convert, power, ripple, ripple_10mhz, model) now have a time-out of
-60 minutes. `signoff sim` of the ripple bench at ss_cold, ss_hot and ff_hot on commit 77284fc, three
-corners at once, then met the row at each (1 LSB, residue disturbance 0.29, 0.36 and 0.40 LSB) in 22 to
-23 minutes a corner. Both runs are over the specification's 30 minutes. The runs' order puts the longest own rows
-(park_doubling, convert_mismatch and the wake rows) ahead of the short ones.
+The CI run took 51.8 minutes of wall time and 382 CPU-minutes (`/usr/bin/time` over `bash .ci/run`).
+Run 59545c5 took 100.9 minutes and 767 CPU-minutes, and ended in SIGNOFF PASS for every configuration.
+Both are over the specification's 30 minutes. The runs' order puts the longest own rows (park_doubling,
+convert_mismatch and the wake rows) ahead of the short ones.
 
 ## Open items
 
@@ -359,7 +366,7 @@ signoff/pending lists what is not met, and CI prints it. One own row of a run ou
   The offset calibration takes the residue offset out of the codes, but not out of the threshold budget,
   where it still adds to each comparator's decision error.
 
-comparator_budget_high now holds at 29.2 mV (30 samples at tt, -13.7 to 29.2 mV about the mean). The
+comparator_budget_high now holds at 28.7 mV (30 samples at tt, -12.6 to 28.7 mV about the mean, run 59545c5). The
 comparator did not change: the bias bank's power-down devices and the input mux add devices to every
 netlist, so the fixed seeds draw other mismatch values, and a 3-sigma figure of 30 samples carries about
 13 % of sampling error in sigma. Its row left signoff/pending because nothing fails under it. Every

@@ -14,7 +14,9 @@ or from the real-number model. "CI run" is `bash .ci/run` on a clean clone of co
 `signoff run` on signoff/semper_cycle.toml and on the configurations of the three drawn cells. "Run
 ef538cb" is the same command on commit ef538cb, whose park also holds the bottom plates. It gave the CI
 run's figures on every row that it measured, except those that name it, and its ripple benches ran past
-the time-out, so the ripple figures are the CI run's.
+the time-out, so the ripple figures are the CI run's. "Run 59545c5" is the same command on commit 59545c5, after ngspice
+took KLU and, in the benches at its default reltol, device bypass. It gave the figures of the earlier
+runs to the digits printed, except on the rows that name it.
 
 ## Block diagram
 
@@ -117,24 +119,24 @@ Worst figure over the four corners and both modes unless a corner is named.
 | Parameter | Value | Limit | Where | From | Run |
 |---|---|---|---|---|---|
 | resolution | 8 bits, LSB 2.734 mV | | | | |
-| sixteen DC levels in fast mode after one calibration, worst error after one common offset | 0.4925 LSB | 1 LSB | ff_hot | extracted | CI run |
-| the same with mismatch, 4 samples | 0.51 LSB | 1 LSB | tt, sample 3 | extracted | CI run |
+| sixteen DC levels in fast mode after one calibration, worst error after one common offset | 0.51 LSB | 1 LSB | ff_hot | extracted | run 59545c5 |
+| the same with mismatch, 4 samples | 0.52 LSB | 1 LSB | tt, sample 4 | extracted | run 59545c5 |
 | sixteen DC levels in slow mode | 0.495 LSB | 1 LSB | ff_hot (0.4775 at ss_hot) | extracted core, schematic comparators and bias bank | make convert-slow, commit 87ade81 |
 | DNL, thresholds and residue offset at 3 sigma | 0.102 LSB | 0.5 LSB | ss_cold, slow | model | CI run |
-| INL, end-point fit, same conditions | 0.086 LSB | 0.75 LSB | ss_cold, slow | model | CI run |
+| INL, end-point fit, same conditions | 0.089 LSB | 0.75 LSB | ss_cold, slow | model | run 59545c5 |
 | ENOB, 4096-point coherent FFT at 0.98 of full scale | 7.969 bits (least) | 7.5 bits (stretch) | ff_hot, fast | model | CI run |
 | ENOB with the input-referred noise estimate added | 7.912 bits (least) | | ff_hot, fast | model | CI run |
-| model against transistors, sixteen levels | 1 LSB on one code | 1 LSB | tt and ss_hot, fast | model and extracted converter | CI run |
-| code shift under 30 mVpp ripple at 1 MHz, offset register clear | 1 LSB | 1 LSB | every corner | extracted | CI run |
-| code shift under 30 mVpp ripple at 10 MHz, offset register clear | 1 LSB | 1 LSB (stretch) | tt, ss_hot, ff_hot | extracted | CI run |
-| stored residue moved by 1 MHz ripple, referred to the input | 0.40 LSB | | ff_hot | extracted | CI run |
-| doubling gain error, 8 mismatch samples | 0.104 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | CI run |
+| model against transistors, sixteen levels | 1 LSB on one code | 1 LSB | ss_hot and ff_hot, fast | model and extracted converter | run 59545c5 |
+| code shift under 30 mVpp ripple at 1 MHz, offset register clear | 1 LSB | 1 LSB | every corner | extracted | run 59545c5 |
+| code shift under 30 mVpp ripple at 10 MHz, offset register clear | 1 LSB | 1 LSB (stretch) | every corner | extracted | run 59545c5 |
+| stored residue moved by 1 MHz ripple, referred to the input | 0.43 LSB | | ss_hot | extracted | run 59545c5 |
+| doubling gain error, 8 mismatch samples | 0.111 % | 0.25 % | ss_cold, slow, sample 2 | extracted core | run 59545c5 |
 | doubling gain error of pair A in the first slow-mode conversion after reset, through the controller | 0.067 % | 0.25 % | ff, 1.62 V, 125 C (0.054 % at ff_hot) | extracted | run ef538cb |
 | output at tick 6 against its settled value | 0.016 % | 0.02 % | ss_hot, fast | extracted | CI run |
 | residue offset, 30 mismatch samples | mean 2.67 mV, sigma 5.57 mV | | tt, fast | extracted | make offset-run, commit 521c22f |
 | the same referred to the input (it repeats in every doubling, so it sums to almost its own value) | mean 0.98 LSB, 3 sigma -5.1 to 7.1 LSB | | tt, fast | extracted | make offset-run, commit 521c22f |
 | mean offset of the sixteen levels, mean of code - x/LSB, before calibration, 4 mismatch samples | -2.25 to -0.06 LSB | | tt, fast | extracted | CI run |
-| the same after one calibration (ideal quantizer -0.5 LSB) | -0.25 to -0.06 LSB | -1.5 to 0.5 LSB | tt, fast | extracted | CI run |
+| the same after one calibration (ideal quantizer -0.5 LSB) | -0.31 to 0 LSB | -1.5 to 0.5 LSB | tt, fast | extracted | run 59545c5 |
 | the same after one calibration, no mismatch, four corners | -0.50 to +0.50 LSB (+0.50 at ss_hot, where vmid converts to -1) | | every corner, fast | extracted | CI run |
 | input mux on-resistance, vin side over the range, vmid side at vmid | 0.782 kOhm | 1 kOhm | ss_cold, 1.605 V | schematic | CI run |
 | first valid code after en rises, against the steady calibrated code | 0 LSB | 1 LSB | tt, ss_cold, ff_hot | extracted | CI run |
@@ -144,9 +146,9 @@ Worst figure over the four corners and both modes unless a corner is named.
 | OTA DC gain in the amplify state | 69.97 dB | 66 dB | ss_cold, slow | schematic OTA, extracted bias bank | CI run |
 | OTA phase margin in the amplify state | 69.03 deg | 60 deg | ff_hot, fast | schematic OTA, extracted bias bank | CI run |
 | feedback factor with the whole load on the summing node | 0.453 | 0.37 | ff_hot, fast | schematic | CI run |
-| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -13.7 to 29.2 mV | +-60 mV | tt | extracted | CI run |
-| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -11.3 to 15.3 mV | +-60 mV | tt | extracted | CI run |
-| comparator time to resolve 1 mV | 9.49 ns | 10 ns | ss_cold, 1.605 V | extracted | CI run |
+| comparator decision error at vqp, mean +- 3 sigma of 30 samples | -12.6 to 28.7 mV | +-60 mV | tt | extracted | run 59545c5 |
+| comparator decision error at vqn, mean +- 3 sigma of 30 samples | -11.1 to 15.2 mV | +-60 mV | tt | extracted | run 59545c5 |
+| comparator time to resolve 1 mV | 9.51 ns | 10 ns | ss_cold, 1.605 V | extracted | run 59545c5 |
 | OTA bias ratio fast to slow against 8, mean +- 3 sigma of 30 samples | -2.08 to 2.14 % | +-3 % | tt | extracted bias bank | CI run |
 | input-referred noise, estimate | 0.083 LSB rms (226 uV) | 0.3 LSB | ff_hot, fast | schematic | CI run |
 

@@ -239,8 +239,11 @@ same runs give 0.054 % and 0.067 %.
 ## Sign-off past two hours on a slower machine
 On an 8-core machine of about a third of the speed the clean-clone run of `bash .ci/run` took 138.6
 minutes and 951 CPU-minutes (ef538cb), and the ripple benches ran past their time-out. One converter run
-took 11 to 12 minutes alone there and 1.45 to 1.7 times as long with eight at once. ngspice's sparse
-solver and full device evaluation at every iteration were the cost: the matrix load took 71 % of a
-converter run. KLU and device bypass (`[spice] options` in signoff/core.toml and signoff/semper_cycle.toml)
-cut a converter run by about a third and a doubler run by 30 %; the settling bench lost three runs that
-repeated its fast-mode runs. The figures this changed are in the README, with the run that made them.
+took 11 to 12 minutes alone there and 1.45 to 1.7 times as long with eight at once, and the matrix load,
+the devices' evaluation, took 71 % of it. KLU in place of ngspice's sparse solver, with device bypass in
+the converter benches (`[spice] options` in signoff/semper_cycle.toml and signoff/core.toml), cut a
+converter run by about a third and a doubler run by 18 %, and the settling bench lost three runs that
+repeated its fast-mode runs. Bypass also reached the benches that tighten reltol: in the first run with
+it core_step_settling read 0.0222 % at ss_hot against 0.02 % (0.0165 % without), and the reset loop's
+gain runs found an operating point with no 0 dB crossing at three of eight points. Those benches now turn
+bypass off, and the reset-loop bench keeps the sparse solver.
